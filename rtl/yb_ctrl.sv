@@ -1,0 +1,173 @@
+// ------------------------------------------------------------------------------
+// yb_ctrl.sv  channel state decode, dropout filter and timing
+// ------------------------------------------------------------------------------
+
+module yb_ctrl (
+  input  logic CLK,
+  input  logic RST_N,
+  input  logic STATE3,
+  input  logic STATE2,
+  input  logic STATE1,
+  input  logic STATE0,
+  input  logic RANGE,
+  input  logic CODE5,
+  input  logic CODE4,
+  input  logic CODE3,
+  input  logic CODE2,
+  input  logic CODE1,
+  input  logic CODE0,
+  input  logic DROP,
+  output logic G0,
+  output logic G1,
+  output logic S0,
+  output logic S1,
+  output logic A0,
+  output logic A1,
+  output logic F0,
+  output logic F1,
+  output logic RDIV,
+  output logic ENL,
+  output logic ENH,
+  output logic BEN,
+  output logic OI,
+  output logic OT,
+  output logic BL5,
+  output logic BL4,
+  output logic BL3,
+  output logic BL2,
+  output logic BL1,
+  output logic BL0,
+  output logic BH5,
+  output logic BH4,
+  output logic BH3,
+  output logic BH2,
+  output logic BH1,
+  output logic BH0,
+  output logic CEN,
+  output logic CSEL,
+  output logic DROPOUT
+);
+
+  // ------------------------------------------------------------------------------
+  // State codes and timing
+  // ------------------------------------------------------------------------------
+
+  localparam logic [3:0] RESET        = 4'd0;
+  localparam logic [3:0] REST         = 4'd1;
+  localparam logic [3:0] ARM          = 4'd2;
+  localparam logic [3:0] GAP          = 4'd3;
+  localparam logic [3:0] PH_A         = 4'd4;
+  localparam logic [3:0] PH_A_PASSIVE = 4'd5;
+  localparam logic [3:0] PH_B         = 4'd6;
+  localparam logic [3:0] PH_B_PASSIVE = 4'd7;
+  localparam logic [3:0] TRIM_LO      = 4'd8;
+  localparam logic [3:0] TRIM_HI      = 4'd9;
+  localparam logic [3:0] HOLD_E0      = 4'd10;
+  localparam logic [3:0] HOLD_E1      = 4'd11;
+
+  localparam int REST_DWELL = 28;  // clocks of REST before RESET may assert RDIV
+  localparam int DROP_BLANK = 7;   // comparator decisions ignored after a state change
+  localparam int FAST_SLEW  = 14;  // clocks of fast anode slew at a phase start
+  localparam int HANDOVER   = 4;   // clocks the ground path overlaps the anode
+  localparam int AGE_MAX    = 31;
+
+  // ------------------------------------------------------------------------------
+  // Registers
+  // ------------------------------------------------------------------------------
+
+  logic [3:0] sample;
+  logic [3:0] state;
+  logic [4:0] age;
+  logic       armed;
+  logic       drop_last;
+  logic       dropout;
+  logic       range_reg;
+  logic [5:0] code_reg;
+
+  wire [3:0] state_in = {STATE3, STATE2, STATE1, STATE0};
+  wire [5:0] code_in  = {CODE5, CODE4, CODE3, CODE2, CODE1, CODE0};
+
+  // codes 12 to 15 are taken as REST when accepted
+  wire [3:0] state_decoded = (state_in[3] && state_in[2]) ? REST : state_in;
+  wire       change        = (state_in == sample) && (state_decoded != state);
+
+  wire phase     = state[3:2] == 2'b01;
+  wire passive   = phase && state[0];
+  wire trim      = state[3:1] == 3'b100;
+  wire rest_like = state == REST || state == RESET;
+
+  // The second of two consecutive samples must itself fall past the blanking
+  // window, so the pair needs an age of one more than DROP_BLANK.
+  wire drop_pair = DROP && drop_last && age >= DROP_BLANK + 1;
+
+  // The age counter restarts when a passive phase latches its dropout, so it
+  // times the handover instead. F is never driven in passive phases.
+  wire handover_start = passive && !dropout && drop_pair;
+
+  always_ff @(posedge CLK or negedge RST_N) begin
+    if (!RST_N) begin
+      sample    <= REST;
+      state     <= REST;
+      age       <= '0;
+      armed     <= 1'b0;
+      drop_last <= 1'b0;
+      dropout   <= 1'b0;
+      range_reg <= 1'b0;
+      code_reg  <= '0;
+    end else begin
+      sample    <= state_in;
+      drop_last <= DROP;
+      range_reg <= RANGE;
+      code_reg  <= code_in;
+
+      if (change)
+        state <= state_decoded;
+
+      if (change || handover_start)
+        age <= '0;
+      else if (age != AGE_MAX)
+        age <= age + 5'd1;
+
+      // age is zero on the first clock after a change, so REST_DWELL - 1 here
+      // means REST has been held for REST_DWELL clocks by this edge
+      armed   <= rest_like && (armed || (state == REST && age >= REST_DWELL - 1));
+      dropout <= phase && !change && (dropout || drop_pair);
+    end
+  end
+
+  // ------------------------------------------------------------------------------
+  // Output decode
+  // ------------------------------------------------------------------------------
+
+  wire bias     = phase || state == ARM || state == GAP;
+  wire released = dropout && age >= HANDOVER;
+  wire fast     = age < FAST_SLEW;
+  wire grounded = rest_like || state == ARM || trim;
+
+  assign G0 = grounded || state == HOLD_E0 || (state == PH_B_PASSIVE && !released);
+  assign G1 = grounded || state == HOLD_E1 || (state == PH_A_PASSIVE && !released);
+  assign S0 = state == PH_A || state == PH_A_PASSIVE;
+  assign S1 = state == PH_B || state == PH_B_PASSIVE;
+  assign A0 = state == PH_B || (state == PH_B_PASSIVE && dropout);
+  assign A1 = state == PH_A || (state == PH_A_PASSIVE && dropout);
+  assign F0 = state == PH_B && fast;
+  assign F1 = state == PH_A && fast;
+
+  assign RDIV = state == RESET && armed;
+
+  assign ENL  = (bias && !range_reg) || state == TRIM_LO;
+  assign ENH  = (bias && range_reg) || state == TRIM_HI;
+  assign BEN  = bias || trim;
+  assign OI   = phase;
+  assign OT   = trim;
+  assign CEN  = bias || trim;
+  assign CSEL = trim;
+
+  assign {BL5, BL4, BL3, BL2, BL1, BL0} =
+      (phase && !range_reg) ? code_reg : {6{state == TRIM_LO}};
+  assign {BH5, BH4, BH3, BH2, BH1, BH0} =
+      (phase && range_reg) ? code_reg : {6{state == TRIM_HI}};
+
+  assign DROPOUT = (phase && dropout) || (trim && drop_last);
+
+endmodule

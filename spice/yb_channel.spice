@@ -1,0 +1,41 @@
+* ------------------------------------------------------------------------------
+* yb_channel.spice  stimulator channel top cell
+* ------------------------------------------------------------------------------
+.subckt yb_channel VDD VSS VSTIM E0 E1 IREF CLK RST_N STATE3 STATE2 STATE1 STATE0
++ CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 RANGE
++ TRIM_LO4 TRIM_LO3 TRIM_LO2 TRIM_LO1 TRIM_LO0 TRIM_HI4 TRIM_HI3 TRIM_HI2 TRIM_HI1 TRIM_HI0
++ TEST VTRIM DROPOUT
+
+* Control logic
+xctrl  VDD VSS CLK RST_N STATE3 STATE2 STATE1 STATE0 RANGE CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 DROP
++ G0 G1 S0 S1 A0 A1 F0 F1 RDIV ENL ENH BEN OI OT BL5 BL4 BL3 BL2 BL1 BL0 BH5 BH4 BH3 BH2 BH1 BH0
++ CEN CSEL DROPOUT yb_ctrl
+
+xnonov VDD VSS G0 G1 S0 S1 A0 A1 RDIV CSEL BEN
++ GD0 GD1 SD0 SD1 BLD0 BLD1 AD0 AD0_N AD1 AD1_N RDIV_N CSEL_N BEN_N yb_nonov
+
+* Bias and DAC
+xbias  VDD VSS IREF VPT VB_LO VB_HI VREG VDO ENL ENH
++ TRIM_LO4 TRIM_LO3 TRIM_LO2 TRIM_LO1 TRIM_LO0 TRIM_HI4 TRIM_HI3 TRIM_HI2 TRIM_HI1 TRIM_HI0 yb_bias
+xdac   IBUS TEST VSS VB_LO VB_HI CG SUM OI OT
++ BL5 BL4 BL3 BL2 BL1 BL0 BH5 BH4 BH3 BH2 BH1 BH0 yb_dac
+xboost VDD VSS VPT VREG SUM CG BEN BEN_N yb_booster
+xcmp   VDD VSS CLK CEN CSEL CSEL_N IBUS VDO TEST VTRIM DROP yb_cmp
+
+* High-voltage side
+xclamp VSTIM VSTIM_LO VDD VSS IREF RDIV_N RG yb_clamp
+xhva0  E0 IBUS VDD VSS RG GD0 SD0 BLD0 IREF yb_hva
+xhva1  E1 IBUS VDD VSS RG GD1 SD1 BLD1 IREF yb_hva
+xano0  E0 VSTIM VSTIM_LO VSS AD0 AD0_N F0 IREF yb_anode
+xano1  E1 VSTIM VSTIM_LO VSS AD1 AD1_N F1 IREF yb_anode
+
+* Estimated wiring
+* Ideal capacitors stand for routing until the blocks are drawn.
+cwibus IBUS     VSS 200f
+cwe0   E0       VSS 100f
+cwe1   E1       VSS 100f
+cwlo   VSTIM_LO VSS 150f
+cwrg   RG       VSS 80f
+cwiref IREF     VSS 100f
+cwtest TEST     VSS 50f
+.ends yb_channel

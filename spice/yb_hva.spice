@@ -1,0 +1,49 @@
+* ------------------------------------------------------------------------------
+* yb_hva.spice  high-voltage adapter, four stacked DNW nfets
+* ------------------------------------------------------------------------------
+.subckt yb_hva E IBUS VDD VSS RG GND_EN SEL_EN BLD_EN VBN
+
+* V_ON source
+* The lvt diode follows VDD with a small Vgs, and the sink current lets V_ON
+* absorb the charge the divider pushes in while the electrode rises.
+xdon   VDD VDD VON VON   sky130_fd_pr__nfet_01v8_lvt w=50 l=0.5 ad=14.5 as=14.5 pd=100.6 ps=100.6
+xdonx  VSS VDD           sky130_fd_pr__model__parasitic__diode_ps2dn area=150 perim=120
+xbon   VON VBN VSS VSS   sky130_fd_pr__nfet_01v8 w=1 l=4 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcon1  VSS VON VSS VSS   sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xcon2  VSS VON VSS VSS   sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+
+* Gate divider
+* Equal units give alpha = 0.75 at the top gate, the upper end of the 0.72 to
+* 0.75 window, which parasitics to ground only lower.
+xca    E  G4  sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36
+xc43   G4 G3  sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36
+xc32   G3 G2  sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36
+xc21   G2 VON sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36
+
+* Stack, each device in its own deep n-well
+* The kit's pw2dn card stalls ngspice transients (timestep too small) as soon as
+* a p-well nears forward bias, so only the ps2dn junctions are modelled here.
+* M1 at 160 um holds Vgs near 0.69 V at 504 uA in ss_cold, so IBUS stays above 0.55 V.
+xm4    E  G4  N3  N3     sky130_fd_pr__nfet_01v8 w=160 l=0.15 ad=46.4 as=46.4 pd=320.6 ps=320.6
+xm3    N3 G3  N2  N2     sky130_fd_pr__nfet_01v8 w=160 l=0.15 ad=46.4 as=46.4 pd=320.6 ps=320.6
+xm2    N2 G2  N1  N1     sky130_fd_pr__nfet_01v8 w=160 l=0.15 ad=46.4 as=46.4 pd=320.6 ps=320.6
+xm1    N1 VON BOT BOT    sky130_fd_pr__nfet_01v8 w=160 l=0.15 ad=46.4 as=46.4 pd=320.6 ps=320.6
+xs4    VSS E  sky130_fd_pr__model__parasitic__diode_ps2dn area=990 perim=342
+xs3    VSS N3 sky130_fd_pr__model__parasitic__diode_ps2dn area=990 perim=342
+xs2    VSS N2 sky130_fd_pr__model__parasitic__diode_ps2dn area=990 perim=342
+xs1    VSS N1 sky130_fd_pr__model__parasitic__diode_ps2dn area=990 perim=342
+
+* Divider reset
+* 5 V devices, because an open switch sees up to V_ON + alpha V_E.
+xr4    G4 RG VON VSS     sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xr3    G3 RG VON VSS     sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xr2    G2 RG VON VSS     sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* Ground, select and bleed
+* The ground device saturates near 1 mA, which holds BOT near V_ON - Vgs while a
+* high electrode is pulled down.
+xgnd   BOT GND_EN VSS VSS sky130_fd_pr__nfet_01v8 w=2.2 l=0.5 ad=0.64 as=0.64 pd=4.98 ps=4.98
+xsel   BOT SEL_EN IBUS VSS sky130_fd_pr__nfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.6 ps=60.6
+xbsw   BOT BLD_EN BLD VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xbld   BLD VBN VSS VSS   sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends yb_hva
