@@ -24,7 +24,7 @@ LOGIC := build/logic
 
 .PHONY: logic test-logic
 all: logic
-test: test-logic
+
 
 logic: $(LOGIC)/yb_ctrl.v $(LOGIC)/yb_ctrl.spice
 
@@ -41,3 +41,38 @@ $(LOGIC)/yb_ctrl.spice: $(LOGIC)/yb_ctrl.v scripts/netlist_spice.py
 
 test-logic:
 	$(PYTHON) -m pytest -q tests/test_ctrl.py
+
+# ------------------------------------------------------------------------------
+# Sizing tables
+# ------------------------------------------------------------------------------
+
+TABLES := build/sizing
+
+.PHONY: tables
+all: tables
+
+tables: $(TABLES)/.done
+
+$(TABLES)/.done: $(wildcard sizing/*.py)
+	$(PYTHON) -m sizing.build --out $(TABLES) --jobs 2
+	touch $@
+
+# ------------------------------------------------------------------------------
+# Tests and sign-off
+# ------------------------------------------------------------------------------
+
+.PHONY: pytest signoff pulse check
+test: pytest
+
+pytest: logic
+	$(PYTHON) -m pytest -q
+
+signoff: all
+	signoff run signoff/yelbridge.toml
+
+pulse: logic
+	signoff sim signoff/yelbridge.toml pulse_hi --corner tt
+
+check: all pytest signoff
+	@echo "Open items (signoff/pending):"
+	@cat signoff/pending

@@ -81,8 +81,6 @@ module yb_ctrl (
   logic       armed;
   logic       drop_last;
   logic       dropout;
-  logic       range_reg;
-  logic [5:0] code_reg;
 
   wire [3:0] state_in = {STATE3, STATE2, STATE1, STATE0};
   wire [5:0] code_in  = {CODE5, CODE4, CODE3, CODE2, CODE1, CODE0};
@@ -112,13 +110,9 @@ module yb_ctrl (
       armed     <= 1'b0;
       drop_last <= 1'b0;
       dropout   <= 1'b0;
-      range_reg <= 1'b0;
-      code_reg  <= '0;
     end else begin
       sample    <= state_in;
       drop_last <= DROP;
-      range_reg <= RANGE;
-      code_reg  <= code_in;
 
       if (change)
         state <= state_decoded;
@@ -155,8 +149,10 @@ module yb_ctrl (
 
   assign RDIV = state == RESET && armed;
 
-  assign ENL  = (bias && !range_reg) || state == TRIM_LO;
-  assign ENH  = (bias && range_reg) || state == TRIM_HI;
+  // CODE and RANGE are static while a pulse runs, so they reach the bit
+  // enables without a register. Every other output comes from registers only.
+  assign ENL  = (bias && !RANGE) || state == TRIM_LO;
+  assign ENH  = (bias && RANGE) || state == TRIM_HI;
   assign BEN  = bias || trim;
   assign OI   = phase;
   assign OT   = trim;
@@ -164,9 +160,9 @@ module yb_ctrl (
   assign CSEL = trim;
 
   assign {BL5, BL4, BL3, BL2, BL1, BL0} =
-      (phase && !range_reg) ? code_reg : {6{state == TRIM_LO}};
+      (phase && !RANGE) ? code_in : {6{state == TRIM_LO}};
   assign {BH5, BH4, BH3, BH2, BH1, BH0} =
-      (phase && range_reg) ? code_reg : {6{state == TRIM_HI}};
+      (phase && RANGE) ? code_in : {6{state == TRIM_HI}};
 
   assign DROPOUT = (phase && dropout) || (trim && drop_last);
 

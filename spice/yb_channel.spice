@@ -12,7 +12,7 @@ xctrl  VDD VSS CLK RST_N STATE3 STATE2 STATE1 STATE0 RANGE CODE5 CODE4 CODE3 COD
 + CEN CSEL DROPOUT yb_ctrl
 
 xnonov VDD VSS G0 G1 S0 S1 A0 A1 RDIV CSEL BEN
-+ GD0 GD1 SD0 SD1 BLD0 BLD1 AD0 AD0_N AD1 AD1_N RDIV_N CSEL_N BEN_N yb_nonov
++ GD0 GD1 SD0 SD1 AD0 AD0_N AD1 AD1_N RDIV_N CSEL_N BEN_N yb_nonov
 
 * Bias and DAC
 xbias  VDD VSS IREF VPT VB_LO VB_HI VREG VDO ENL ENH
@@ -24,8 +24,10 @@ xcmp   VDD VSS CLK CEN CSEL CSEL_N IBUS VDO TEST VTRIM DROP yb_cmp
 
 * High-voltage side
 xclamp VSTIM VSTIM_LO VDD VSS IREF RDIV_N RG yb_clamp
-xhva0  E0 IBUS VDD VSS RG GD0 SD0 BLD0 IREF yb_hva
-xhva1  E1 IBUS VDD VSS RG GD1 SD1 BLD1 IREF yb_hva
+* The bleed of a stack runs while its own anode is on, the only time its
+* electrode rises while the stack blocks.
+xhva0  E0 IBUS VDD VSS RG GD0 SD0 AD0 IREF yb_hva
+xhva1  E1 IBUS VDD VSS RG GD1 SD1 AD1 IREF yb_hva
 xano0  E0 VSTIM VSTIM_LO VSS AD0 AD0_N F0 IREF yb_anode
 xano1  E1 VSTIM VSTIM_LO VSS AD1 AD1_N F1 IREF yb_anode
 

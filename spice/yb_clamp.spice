@@ -13,7 +13,7 @@ xdec   VSTIM VSTIM_LO     sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 * Cascoded sink
 * VSTIM_LO reaches 3.7 V, so a 5 V cascode gated by VDD shields the 1.8 V mirror.
 xcas   CS VDD VSTIM_LO VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsnk   CS VBN VSS VSS     sky130_fd_pr__nfet_01v8 w=1 l=4 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsnk   CS VBN VSS VSS     sky130_fd_pr__nfet_01v8 w=2 l=16 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Leak without VDD
 * Holds VSTIM_LO a few volts under VSTIM while the sink is off, so the anode

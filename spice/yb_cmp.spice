@@ -6,10 +6,10 @@
 * Input mux and isolation
 * The long switches and 0.54 pF form a 0.1 us RC, so kickback charge returns to
 * IBUS spread out rather than as a spike in the load current.
-xmip   IBUS CSEL_N INP VSS sky130_fd_pr__nfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmtp   TEST CSEL   INP VSS sky130_fd_pr__nfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmin   VDO  CSEL_N INN VSS sky130_fd_pr__nfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmtn   VTRIM CSEL  INN VSS sky130_fd_pr__nfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmip   IBUS CSEL_N INP VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmtp   TEST CSEL   INP VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmin   VDO  CSEL_N INN VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmtn   VTRIM CSEL  INN VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xcip   VSS INP VSS VSS     sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xcin   VSS INN VSS VSS     sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
@@ -20,8 +20,9 @@ xgn1   CKB CLK GX  VSS     sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd
 xgn2   GX  CEN VSS VSS     sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * StrongARM
-* 8/0.5 input pair for an offset sigma near 2.5 mV. Outputs reset low while CKB
-* is high, and the side with the lower input rises.
+* 8/0.5 input pair for an offset sigma near 2.5 mV, at gm/ID 9.5 with 20 uA a
+* side (gmid pfet_01v8 tt L=0.5 id/W=2.5e-06). Outputs reset low while CKB is
+* high, and the side with the lower input rises.
 xtl    TS  CKB VDD VDD     sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xip    PP  INP TS  VDD     sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xin    PN  INN TS  VDD     sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58

@@ -5,8 +5,8 @@
 + BL5 BL4 BL3 BL2 BL1 BL0 BH5 BH4 BH3 BH2 BH1 BH0
 
 * Low-range units
-* One instance a unit so each draws its own mismatch. 1/8 um at 1 uA puts the
-* unit at Vdsat 0.23 V with sigma(I)/I near 1.5%.
+* One instance a unit so each draws its own mismatch. 1/8 um at 1 uA gives
+* gm/ID 7.5 and Vdsat 0.23 V (gmid nfet_01v8 tt L=8 id/W=1e-06).
 xul0_0  DL0  VB_LO VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xul1_0  DL1  VB_LO VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xul1_1  DL1  VB_LO VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -72,7 +72,8 @@ xul5_30 DL5  VB_LO VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.
 xul5_31 DL5  VB_LO VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * High-range units
-* 4/4 um at 8 uA, the same Vdsat and twice the area of a low-range unit.
+* 4/4 um at 8 uA, the same Vdsat and twice the area of a low-range unit
+* (gmid nfet_01v8 tt L=4 id/W=2e-06: gm/ID 7.6, Vdsat 0.22 V).
 xuh0_0  DH0  VB_HI VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xuh1_0  DH1  VB_HI VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xuh1_1  DH1  VB_HI VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -153,8 +154,9 @@ xsh4   SUM  BH4  DH4 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8
 xsh5   SUM  BH5  DH5 VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * Output cascode
-* The booster holds SUM at V_REG. 100 um keeps Vdsat near 0.1 V at 504 uA, so
-* the DAC holds 1% down to an output of about 0.40 V.
+* The booster holds SUM at V_REG. 100 um keeps Vdsat at 0.07 V at 504 uA
+* (gmid nfet_01v8 tt L=0.15 id/W=5.04e-06), so the DAC holds 1% down to an
+* output of about 0.40 V.
 xcas   OUT  CG    SUM  VSS sky130_fd_pr__nfet_01v8 w=100 l=0.15 ad=29 as=29 pd=200.6 ps=200.6
 
 * Output switches

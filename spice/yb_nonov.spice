@@ -2,18 +2,20 @@
 * yb_nonov.spice  break-before-make drivers for the switch enables
 * ------------------------------------------------------------------------------
 .subckt yb_nonov VDD VSS G0 G1 S0 S1 A0 A1 RDIV CSEL BEN
-+ GD0 GD1 SD0 SD1 BLD0 BLD1 AD0 AD0_N AD1 AD1_N RDIV_N CSEL_N BEN_N
++ GD0 GD1 SD0 SD1 AD0 AD0_N AD1 AD1_N RDIV_N CSEL_N BEN_N
 
 * On-delay cells
-* Each enable rises only after two slow inverters (L = 1 um) have seen it, and
-* falls at once through the NAND, so a switch turning off always leads the one
-* turning on by the 2 to 10 ns of the delay pair.
+* Each enable rises only after two slow inverters have seen it, and falls at
+* once through the NAND, so a switch turning off always leads the one turning
+* on. L = 2 um stages into about 20 fF give 3.2 to 4.7 ns over the corners
+* (delay L=2 Wn=0.42 C=20f: fall 1.0 ns, rise 2.2 to 3.5 ns).
 
 * G0 to GD0
-xd1pg0   g0d1   G0     VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xd1ng0   g0d1   G0     VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xd2pg0   g0d2   g0d1   VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xd2ng0   g0d2   g0d1   VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xd1pg0   g0d1   G0     VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xd1ng0   g0d1   G0     VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xd2pg0   g0d2   g0d1   VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xd2ng0   g0d2   g0d1   VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xdcg0    VSS    g0d2    VSS    VSS  sky130_fd_pr__nfet_01v8 w=1 l=2.4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnapg0   g0nd   G0     VDD    VDD  sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnbpg0   g0nd   g0d2   VDD    VDD  sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnang0   g0nd   G0     g0nx   VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -22,10 +24,11 @@ xopg0    GD0    g0nd   VDD    VDD  sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as
 xong0    GD0    g0nd   VSS    VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * G1 to GD1
-xd1pg1   g1d1   G1     VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xd1ng1   g1d1   G1     VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xd2pg1   g1d2   g1d1   VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xd2ng1   g1d2   g1d1   VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xd1pg1   g1d1   G1     VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xd1ng1   g1d1   G1     VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xd2pg1   g1d2   g1d1   VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xd2ng1   g1d2   g1d1   VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xdcg1    VSS    g1d2    VSS    VSS  sky130_fd_pr__nfet_01v8 w=1 l=2.4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnapg1   g1nd   G1     VDD    VDD  sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnbpg1   g1nd   g1d2   VDD    VDD  sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnang1   g1nd   G1     g1nx   VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -34,10 +37,11 @@ xopg1    GD1    g1nd   VDD    VDD  sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as
 xong1    GD1    g1nd   VSS    VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * S0 to SD0
-xd1ps0   s0d1   S0     VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xd1ns0   s0d1   S0     VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xd2ps0   s0d2   s0d1   VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xd2ns0   s0d2   s0d1   VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xd1ps0   s0d1   S0     VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xd1ns0   s0d1   S0     VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xd2ps0   s0d2   s0d1   VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xd2ns0   s0d2   s0d1   VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xdcs0    VSS    s0d2    VSS    VSS  sky130_fd_pr__nfet_01v8 w=1 l=2.4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnaps0   s0nd   S0     VDD    VDD  sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnbps0   s0nd   s0d2   VDD    VDD  sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnans0   s0nd   S0     s0nx   VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -46,10 +50,11 @@ xops0    SD0    s0nd   VDD    VDD  sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as
 xons0    SD0    s0nd   VSS    VSS  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * S1 to SD1
-xd1ps1   s1d1   S1     VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xd1ns1   s1d1   S1     VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xd2ps1   s1d2   s1d1   VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xd2ns1   s1d2   s1d1   VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xd1ps1   s1d1   S1     VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xd1ns1   s1d1   S1     VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xd2ps1   s1d2   s1d1   VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xd2ns1   s1d2   s1d1   VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xdcs1    VSS    s1d2    VSS    VSS  sky130_fd_pr__nfet_01v8 w=1 l=2.4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnaps1   s1nd   S1     VDD    VDD  sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnbps1   s1nd   s1d2   VDD    VDD  sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnans1   s1nd   S1     s1nx   VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -58,10 +63,11 @@ xops1    SD1    s1nd   VDD    VDD  sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as
 xons1    SD1    s1nd   VSS    VSS  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * A0 to AD0
-xd1pa0   a0d1   A0     VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xd1na0   a0d1   A0     VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xd2pa0   a0d2   a0d1   VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xd2na0   a0d2   a0d1   VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xd1pa0   a0d1   A0     VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xd1na0   a0d1   A0     VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xd2pa0   a0d2   a0d1   VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xd2na0   a0d2   a0d1   VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xdca0    VSS    a0d2    VSS    VSS  sky130_fd_pr__nfet_01v8 w=1 l=2.4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnapa0   a0nd   A0     VDD    VDD  sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnbpa0   a0nd   a0d2   VDD    VDD  sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnana0   a0nd   A0     a0nx   VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -70,10 +76,11 @@ xopa0    AD0    a0nd   VDD    VDD  sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as
 xona0    AD0    a0nd   VSS    VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * A1 to AD1
-xd1pa1   a1d1   A1     VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xd1na1   a1d1   A1     VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xd2pa1   a1d2   a1d1   VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xd2na1   a1d2   a1d1   VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xd1pa1   a1d1   A1     VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xd1na1   a1d1   A1     VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xd2pa1   a1d2   a1d1   VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xd2na1   a1d2   a1d1   VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xdca1    VSS    a1d2    VSS    VSS  sky130_fd_pr__nfet_01v8 w=1 l=2.4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnapa1   a1nd   A1     VDD    VDD  sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnbpa1   a1nd   a1d2   VDD    VDD  sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnana1   a1nd   A1     a1nx   VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -82,10 +89,6 @@ xopa1    AD1    a1nd   VDD    VDD  sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as
 xona1    AD1    a1nd   VSS    VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Complements
-xipbld0  BLD0   SD0    VDD    VDD  sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xinbld0  BLD0   SD0    VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xipbld1  BLD1   SD1    VDD    VDD  sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xinbld1  BLD1   SD1    VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xipad0_n AD0_N  AD0    VDD    VDD  sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xinad0_n AD0_N  AD0    VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xipad1_n AD1_N  AD1    VDD    VDD  sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

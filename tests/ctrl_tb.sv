@@ -251,12 +251,12 @@ module ctrl_tb;
       end
     end
 
-    // DAC bits follow CODE and RANGE one clock later
+    // DAC bits follow CODE and RANGE at once
     enter(PH_B, 20);
     range_sel = 1'b0;
     code = CODE_LO;
-    clocks(1);
-    check("code and range register", row(PH_B, 1'b0, CODE_LO));
+    #5;
+    check("code and range follow", row(PH_B, 1'b0, CODE_LO));
     enter(REST, 4);
   endtask
 
@@ -503,8 +503,8 @@ module ctrl_tb;
     enter(REST, 4);
   endtask
 
-  // Every input is inverted between two edges and restored before the next one,
-  // which no output may follow.
+  // STATE and DROP are inverted between two edges and restored before the next
+  // one, which no output may follow. CODE and RANGE are static inputs.
   task automatic test_registered_outputs();
     outputs_t held;
     int       probe_codes [5] = '{PH_A, PH_B_PASSIVE, TRIM_LO, TRIM_HI, ARM};
@@ -514,14 +514,10 @@ module ctrl_tb;
       enter(probe_codes[index], 12);
       held = actual;
       state_in  = ~state_in;
-      range_sel = !range_sel;
-      code      = ~code;
       drop      = !drop;
       #20;
       check($sformatf("inputs inverted in code %0d", probe_codes[index]), held);
       state_in  = ~state_in;
-      range_sel = !range_sel;
-      code      = ~code;
       drop      = !drop;
       clocks(1);
       check($sformatf("inputs restored in code %0d", probe_codes[index]), held);

@@ -70,11 +70,11 @@ FAULTS = {
     "armed kept after GAP": ("rest_like && (armed ||", "(armed ||"),
     "anode after ground release": ("(state == PH_A_PASSIVE && dropout)",
                                    "(state == PH_A_PASSIVE && released)"),
-    "ranges swapped": ("(phase && !range_reg) ? code_reg", "(phase && range_reg) ? code_reg"),
+    "ranges swapped": ("(phase && !RANGE) ? code_in", "(phase && RANGE) ? code_in"),
     "code bits reversed": ("{CODE5, CODE4, CODE3, CODE2, CODE1, CODE0}",
                            "{CODE0, CODE1, CODE2, CODE3, CODE4, CODE5}"),
     "trim dropout not registered": ("(trim && drop_last)", "(trim && DROP)"),
-    "range not registered": ("(bias && !range_reg)", "(bias && !RANGE)"),
+    "range ignored by the bias": ("(bias && !RANGE)", "(bias)"),
 }
 
 
@@ -217,7 +217,7 @@ def test_mapped_subcircuit(mapped):
     forbidden = re.compile(r"sky130_fd_sc_hd__(dl|sdf|sdl|edf|sed|clk|lpflow)")
     assert not [cell for cell in cells if forbidden.match(cell)]
     flops = [cell for cell in cells if cell.startswith("sky130_fd_sc_hd__df")]
-    assert len(flops) == 23
+    assert len(flops) == 16
 
 
 def test_bench_passes_on_cells(mapped, tmp_path):

@@ -118,6 +118,19 @@ def test_body_includes_become_absolute(tmp_path):
     ]
 
 
+def test_body_includes_prefer_the_body_folder(tmp_path):
+    (tmp_path / "benches").mkdir()
+    (tmp_path / "benches" / "fixture.inc").write_text("* fixture\n")
+    (tmp_path / "fixture.inc").write_text("* decoy at the root\n")
+    (tmp_path / "other.inc").write_text("* only at the root\n")
+    body = tmp_path / "benches" / "body.sp"
+    body.write_text("stress bench\n.include fixture.inc\n.include other.inc\n.end\n")
+    assert stress.body_lines(body, tmp_path) == [
+        f'.include "{tmp_path / "benches" / "fixture.inc"}"',
+        f'.include "{tmp_path / "other.inc"}"',
+    ]
+
+
 def test_project_includes_are_expanded(tmp_path):
     (tmp_path / "spice").mkdir()
     (tmp_path / "spice" / "top.spice").write_text(

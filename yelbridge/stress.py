@@ -385,7 +385,10 @@ def include_target(fields_text):
 
 
 def body_lines(path, root):
-    """The body deck without title and .end, with include paths made absolute."""
+    """The body deck without title and .end, with include paths made absolute.
+
+    A path is taken relative to the body's own folder, then to the project root.
+    """
     try:
         lines = Path(path).read_text().splitlines()[1:]
     except (OSError, UnicodeDecodeError) as error:
@@ -399,7 +402,10 @@ def body_lines(path, root):
             break
         if keyword in (".include", ".inc") or (keyword == ".lib" and len(words) > 2):
             target, rest = include_target(line)
-            result.append(f'{words[0]} "{resolve(target, root)}"{rest}')
+            found = resolve(target, Path(path).parent)
+            if not found.exists():
+                found = resolve(target, root)
+            result.append(f'{words[0]} "{found}"{rest}')
         else:
             result.append(line)
     return result

@@ -1,0 +1,91 @@
+.. ------------------------------------------------------------------------------
+.. design_notes.rst  failures met while building the channel
+.. ------------------------------------------------------------------------------
+
+=======================
+yelbridge design notes
+=======================
+
+1. Failures and fixes
+=====================
+
+Each failure below was met in a simulation of the first-cut channel. The run
+that showed it is named, with its corner.
+
+1.1 Reference left floating
+---------------------------
+
+The first channel run (analog blocks driven by ideal enables, tt) delivered no
+current. The IREF pin of yb_bias was a port of its own and never reached the
+reference diode, so every mirror gate floated. The diode now sits on the IREF
+pin, and the nets of the channel that need the nfet bias take IREF directly.
+
+1.2 Mirror ratios off by a factor of 1.8
+----------------------------------------
+
+The next run delivered 444 uA at CODE 31 of the high range instead of 248 uA.
+The trim legs were 0.42 um pfets mirrored from a 21 um diode, and at that width
+a pfet carries about three times the current density of a wide one. Every
+mirror in yb_bias is now built from copies of one device, so width effects
+cancel. An operating point at tt then gave 1.006 uA and 8.03 uA a unit.
+
+1.3 Full-scale mismatch beyond the trim range
+---------------------------------------------
+
+The dnl bench with mismatch (tt, 30 samples) showed a full-scale sigma of about
+15% in both ranges, more than the trim range of -16% to +15%. The reference
+chain used single devices of 0.84 um2 and copies made with m, which share one
+mismatch draw. The nfet reference is now 10/16 um with 2/16 um copies and the
+pfet reference 4/8 um with whole copies, all at least 32 um2. Three samples at
+tt then spread the low-range full scale from 62.5 to 64.5 uA.
+
+1.4 Trim switches off at ss_cold
+--------------------------------
+
+The trim command at ss_cold found the same full scale at codes 16 and 31. The
+trim legs reached the reference node through nfet switches whose sources sat
+at 1.13 V, so with 1.71 V on the gate and body effect they never turned on. The
+switches are now pfets driven by local inverters, and the range enables the
+same. An operating point of yb_bias gives -16% at code 0 and +15% at code 31 at
+all three corners.
+
+1.5 No model bin for the comparator input switches
+--------------------------------------------------
+
+Every bench holding yb_cmp failed at ss_cold with "could not find a valid
+modelname". The kit has no ss bin for nfet_01v8 at W = 0.42 um and L = 20 um.
+The switches are now 0.5/20 um.
+
+1.6 Deep-n-well diode card stalls the transient
+-----------------------------------------------
+
+The first yb_hva transient (tt, VDD ramp with the electrode held at 0 V)
+stopped with "timestep too small" at 60 to 75 ns. Removing one kit device group
+at a time showed that a single sky130_fd_pr__model__parasitic__diode_pw2dn
+between a stack source and its drain is enough. A copy of the card with its
+series resistance or its knee current set to zero runs, so the stall comes from
+the card (rs of 0.9 pOhm per unit area with a knee current that scales with the
+area) as soon as the p-well approaches forward bias. The p-well to deep-n-well
+diodes are left out of yb_hva until this is resolved. The deep-n-well to
+substrate diodes (ps2dn) are modelled. The omission is listed in
+``signoff/pending``.
+
+1.7 Bleed current drained the floating electrodes
+-------------------------------------------------
+
+In a channel run with ideal enables (tt, pulse_hi sequence) both electrodes fell
+by 3.4 V during GAP. The 1 uA bleed of each blocking stack pulled the floating
+pair down, and in HOLD_E1 the bleed of the floating anode would have drawn 1 uA
+through the load for 3 us (3 pC). The bleed now runs only while its own anode
+is on, which is the only time a blocking stack sees its electrode rise.
+
+1.8 Simulation time of the whole channel
+----------------------------------------
+
+A plain pulse_hi run at tt with ngspice's default solver did not finish within
+the 60 minutes that its bench allows. Loading the mapped logic's 1256
+transistors costs about three times as much as the analog blocks alone (an
+analog-only run took 4.2 s of CPU per simulated us with KLU). KLU halves the
+time of a whole-channel transient and is set for every bench. The CODE and RANGE
+registers were dropped from yb_ctrl, which takes the logic from 23 to 16
+flip-flops, because both inputs are static while a pulse runs.

@@ -1,0 +1,32 @@
+* ------------------------------------------------------------------------------
+* dnl_cells.spice  behavioural DAC path for the dnl bench tests
+* ------------------------------------------------------------------------------
+* An enabled range sinks LSB x code from IBUS, with 1 uA and 8 uA LSBs. Bit 3
+* of the low range weighs 8 + lo_bit3_error units.
+
+.subckt yb_bias VDD VSS IREF VPT VB_LO VB_HI VREG VDO ENL ENH
++ TL4 TL3 TL2 TL1 TL0 TH4 TH3 TH2 TH1 TH0
+blo  VB_LO VSS v = v(ENL) > 0.9
+bhi  VB_HI VSS v = v(ENH) > 0.9
+rref IREF VSS 100k
+rpt  VPT  VSS 1meg
+rreg VREG VSS 1meg
+rdo  VDO  VSS 1meg
+.ends yb_bias
+
+.subckt yb_dac IBUS TEST VSS VB_LO VB_HI CG SUM OI OT
++ BL5 BL4 BL3 BL2 BL1 BL0 BH5 BH4 BH3 BH2 BH1 BH0
+bclo  CLO VSS v = 32*(v(BL5) > 0.9) + 16*(v(BL4) > 0.9) + (8 + {lo_bit3_error})*(v(BL3) > 0.9)
++ + 4*(v(BL2) > 0.9) + 2*(v(BL1) > 0.9) + (v(BL0) > 0.9)
+bchi  CHI VSS v = 32*(v(BH5) > 0.9) + 16*(v(BH4) > 0.9) + 8*(v(BH3) > 0.9)
++ + 4*(v(BH2) > 0.9) + 2*(v(BH1) > 0.9) + (v(BH0) > 0.9)
+bibus IBUS VSS i = 1e-6 * (v(OI) > 0.9) * (v(CLO) * v(VB_LO) + 8 * v(CHI) * v(VB_HI))
+btest TEST VSS i = 1e-6 * (v(OT) > 0.9) * (v(CLO) * v(VB_LO) + 8 * v(CHI) * v(VB_HI))
+rcg   CG  VSS 1meg
+rsum  SUM VSS 1meg
+.ends yb_dac
+
+.subckt yb_booster VDD VSS VPT VREG SUM CG BEN BEN_N
+rben  BEN   VSS 1meg
+rbenn BEN_N VSS 1meg
+.ends yb_booster
