@@ -28,7 +28,7 @@ vctl   ctl 0 pwl(0 1 27u 1 27.01u 0)
 .model loadswitch sw vt=0.5 vh=0.1 ron=0.01 roff=1e12
 
 .save i(vload) v(e0) v(e1)
-.tran 10n 49.5u
+.tran 20n 49.5u
 .meas tran i_low_load  avg i(vload) from=16.0103u to=25.9955u
 .meas tran i_high_load avg i(vload) from=39.0190u to=49.0042u
 .meas tran current_error_pct param='abs(i_high_load - i_low_load) / abs(i_low_load) * 100'

@@ -23,7 +23,7 @@ vload  e1 nload 0
 cload  nload e0 2.5n
 
 .save i(vload) i(vvdd) i(vvstim)
-.tran 10n 59.5u
+.tran 20n 59.5u
 .control
 run
 set wr_singlescale

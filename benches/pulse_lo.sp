@@ -24,7 +24,7 @@ rload  nload nmid 40k
 cload  nmid e0 2.5n
 
 .save i(vload) i(vvdd) i(vvstim)
-.tran 10n 59.5u
+.tran 20n 59.5u
 .control
 run
 set wr_singlescale

@@ -25,5 +25,5 @@ vstate0 st0 0 pwl(0.00000u 0 4.50000u 0 4.50200u {vdd} 8.14893u {vdd} 8.15093u 0
 vload  e1 nload 0
 cload  nload e0 2.5n
 
-.tran 10n 67.5u
+.tran 20n 67.5u
 .end

@@ -65,12 +65,23 @@ at a time showed that a single sky130_fd_pr__model__parasitic__diode_pw2dn
 between a stack source and its drain is enough. A copy of the card with its
 series resistance or its knee current set to zero runs, so the stall comes from
 the card (rs of 0.9 pOhm per unit area with a knee current that scales with the
-area) as soon as the p-well approaches forward bias. The p-well to deep-n-well
-diodes are left out of yb_hva until this is resolved. The deep-n-well to
-substrate diodes (ps2dn) are modelled. The omission is listed in
-``signoff/pending``.
+area) as soon as the p-well approaches forward bias. The whole-channel pulse_hi
+run at tt then stopped the same way at 36.13 us, at the start of PH_B_PASSIVE,
+on a stack node. The ps2dn card has the same series resistance and knee, and
+the grounded electrode that carries the balancing current takes the stack's deep
+n-wells slightly below ground. Neither card is used in the stack until this is
+resolved, and the omission is listed in ``signoff/pending``.
 
-1.7 Bleed current drained the floating electrodes
+1.7 Grounded electrode below ground
+-----------------------------------
+
+In the analog-only run with ideal enables (tt), E0 sat at -0.23 V through
+PH_B_PASSIVE, because the balancing current of 248 uA leaves ground through the
+2.2 um ground device and the stack. At 504 uA the bottom device would have
+approached 2 V. The ground device is now 6 um wide, which gave -0.09 V in the
+same run.
+
+1.8 Bleed current drained the floating electrodes
 -------------------------------------------------
 
 In a channel run with ideal enables (tt, pulse_hi sequence) both electrodes fell
@@ -79,8 +90,19 @@ pair down, and in HOLD_E1 the bleed of the floating anode would have drawn 1 uA
 through the load for 3 us (3 pC). The bleed now runs only while its own anode
 is on, which is the only time a blocking stack sees its electrode rise.
 
-1.8 Simulation time of the whole channel
-----------------------------------------
+1.9 Handover step in the load current
+-------------------------------------
+
+With the handover timed by ideal enables (tt), I_load stood 5.7 uA (2.4%) above
+its settled value while the anode electrode rose at 2 V/us, which alone would
+put settle_us near 18 us. The cathode node carries about 2.85 pF (pad, stack,
+divider, the off anode pfet and its Miller capacitor), and it is charged through
+the load. The Miller capacitor is now 0.5 pF with a 0.87 uA pull-down, which
+slows the rise to about 1.2 V/us, and the hold-off pull-up is six long devices
+in series so that it takes less of that current.
+
+1.10 Simulation time of the whole channel
+-----------------------------------------
 
 A plain pulse_hi run at tt with ngspice's default solver did not finish within
 the 60 minutes that its bench allows. Loading the mapped logic's 1256

@@ -1,7 +1,7 @@
 * ------------------------------------------------------------------------------
 * yb_bias.spice  reference mirrors, trim, V_REG and V_DO
 * ------------------------------------------------------------------------------
-.subckt yb_bias VDD VSS IREF VPT VB_LO VB_HI VREG VDO ENL ENH
+.subckt yb_bias VDD VSS IREF VPT VPB VB_LO VB_HI VREG VDO ENL ENH
 + TL4 TL3 TL2 TL1 TL0 TH4 TH3 TH2 TH1 TH0
 
 * Reference
@@ -15,6 +15,12 @@ xref    IREF   IREF   VSS    VSS  sky130_fd_pr__nfet_01v8 w=10 l=16 ad=2.9 as=2.
 * whole copies of it, so narrow-width effects cancel.
 xnpt    VPT    IREF   VSS    VSS  sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdpt    VPT    VPT    VDD    VDD  sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* Booster reference
+* A diode of its own, so the booster tail's gate and drain swings at a phase
+* start never reach the trim reference that sets the unit currents.
+xnpb    VPB    IREF   VSS    VSS  sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdpb    VPB    VPB    VDD    VDD  sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * Control inverters
 xipenl  ENL_N  ENL    VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26

@@ -1,12 +1,12 @@
 * ------------------------------------------------------------------------------
 * yb_booster.spice  five-transistor OTA driving the cascode gate
 * ------------------------------------------------------------------------------
-.subckt yb_booster VDD VSS VPT VREG SUM CG BEN BEN_N
+.subckt yb_booster VDD VSS VPB VREG SUM CG BEN BEN_N
 
 * Tail
-* Nine copies of the VPT diode give about 8 uA, which slews the cascode gate at
+* Nine copies of the VPB diode give about 8 uA, which slews the cascode gate at
 * about 2 V/us, inside the 0.5 us budget at a phase start.
-xtail  TL  VPT  TS   VDD   sky130_fd_pr__pfet_01v8 w=4 l=8 m=9 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xtail  TL  VPB  TS   VDD   sky130_fd_pr__pfet_01v8 w=4 l=8 m=9 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xten   TS  BEN_N VDD VDD   sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Input pair and load

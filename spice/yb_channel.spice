@@ -15,11 +15,11 @@ xnonov VDD VSS G0 G1 S0 S1 A0 A1 RDIV CSEL BEN
 + GD0 GD1 SD0 SD1 AD0 AD0_N AD1 AD1_N RDIV_N CSEL_N BEN_N yb_nonov
 
 * Bias and DAC
-xbias  VDD VSS IREF VPT VB_LO VB_HI VREG VDO ENL ENH
+xbias  VDD VSS IREF VPT VPB VB_LO VB_HI VREG VDO ENL ENH
 + TRIM_LO4 TRIM_LO3 TRIM_LO2 TRIM_LO1 TRIM_LO0 TRIM_HI4 TRIM_HI3 TRIM_HI2 TRIM_HI1 TRIM_HI0 yb_bias
 xdac   IBUS TEST VSS VB_LO VB_HI CG SUM OI OT
 + BL5 BL4 BL3 BL2 BL1 BL0 BH5 BH4 BH3 BH2 BH1 BH0 yb_dac
-xboost VDD VSS VPT VREG SUM CG BEN BEN_N yb_booster
+xboost VDD VSS VPB VREG SUM CG BEN BEN_N yb_booster
 xcmp   VDD VSS CLK CEN CSEL CSEL_N IBUS VDO TEST VTRIM DROP yb_cmp
 
 * High-voltage side

@@ -22,18 +22,16 @@ xc32   G3 G2  sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36
 xc21   G2 VON sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36
 
 * Stack, each device in its own deep n-well
-* The kit's pw2dn card stalls ngspice transients (timestep too small) as soon as
-* a p-well nears forward bias, so only the ps2dn junctions are modelled here.
+* The kit's pw2dn and ps2dn cards stall ngspice transients (timestep too small)
+* as soon as a junction nears forward bias, which a grounded electrode carrying
+* the balancing current does. The deep-n-well junctions of the stack are
+* therefore not modelled.
 * M1 at 160 um holds Vgs at 0.75 V at 504 uA in ss_cold (gmid nfet_01v8
 * ss_cold L=0.15 id/W=3.15e-06), so IBUS can still reach 0.5 V.
 xm4    E  G4  N3  N3     sky130_fd_pr__nfet_01v8 w=160 l=0.15 ad=46.4 as=46.4 pd=320.6 ps=320.6
 xm3    N3 G3  N2  N2     sky130_fd_pr__nfet_01v8 w=160 l=0.15 ad=46.4 as=46.4 pd=320.6 ps=320.6
 xm2    N2 G2  N1  N1     sky130_fd_pr__nfet_01v8 w=160 l=0.15 ad=46.4 as=46.4 pd=320.6 ps=320.6
 xm1    N1 VON BOT BOT    sky130_fd_pr__nfet_01v8 w=160 l=0.15 ad=46.4 as=46.4 pd=320.6 ps=320.6
-xs4    VSS E  sky130_fd_pr__model__parasitic__diode_ps2dn area=990 perim=342
-xs3    VSS N3 sky130_fd_pr__model__parasitic__diode_ps2dn area=990 perim=342
-xs2    VSS N2 sky130_fd_pr__model__parasitic__diode_ps2dn area=990 perim=342
-xs1    VSS N1 sky130_fd_pr__model__parasitic__diode_ps2dn area=990 perim=342
 
 * Divider reset
 * 5 V devices, because an open switch sees up to V_ON + alpha V_E.

@@ -5,13 +5,14 @@
 * SUM follows the cascode gate CG with gain g0 + g1 x code/63 + g2 x high,
 * behind 1 kOhm and 79.577 pF (2 MHz). gm, g0, g1 and g2 come from the header.
 
-.subckt yb_bias VDD VSS IREF VPT VB_LO VB_HI VREG VDO ENL ENH
+.subckt yb_bias VDD VSS IREF VPT VPB VB_LO VB_HI VREG VDO ENL ENH
 + TL4 TL3 TL2 TL1 TL0 TH4 TH3 TH2 TH1 TH0
 blo  VB_LO VSS v = v(ENL) > 0.9
 bhi  VB_HI VSS v = v(ENH) > 0.9
 breg VREG  VSS v = 0.3
 rref IREF VSS 100k
 rpt  VPT  VSS 1meg
+rpb  VPB  VSS 1meg
 rdo  VDO  VSS 1meg
 .ends yb_bias
 
@@ -28,7 +29,7 @@ ribus IBUS VSS 1meg
 rtest TEST VSS 1meg
 .ends yb_dac
 
-.subckt yb_booster VDD VSS VPT VREG SUM CG BEN BEN_N
+.subckt yb_booster VDD VSS VPB VREG SUM CG BEN BEN_N
 gota  CG VSS SUM VREG {gm}
 rout  CG VSS 100k
 cout  CG VSS 159.15p

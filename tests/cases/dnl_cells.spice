@@ -4,12 +4,13 @@
 * An enabled range sinks LSB x code from IBUS, with 1 uA and 8 uA LSBs. Bit 3
 * of the low range weighs 8 + lo_bit3_error units.
 
-.subckt yb_bias VDD VSS IREF VPT VB_LO VB_HI VREG VDO ENL ENH
+.subckt yb_bias VDD VSS IREF VPT VPB VB_LO VB_HI VREG VDO ENL ENH
 + TL4 TL3 TL2 TL1 TL0 TH4 TH3 TH2 TH1 TH0
 blo  VB_LO VSS v = v(ENL) > 0.9
 bhi  VB_HI VSS v = v(ENH) > 0.9
 rref IREF VSS 100k
 rpt  VPT  VSS 1meg
+rpb  VPB  VSS 1meg
 rreg VREG VSS 1meg
 rdo  VDO  VSS 1meg
 .ends yb_bias
@@ -26,7 +27,7 @@ rcg   CG  VSS 1meg
 rsum  SUM VSS 1meg
 .ends yb_dac
 
-.subckt yb_booster VDD VSS VPT VREG SUM CG BEN BEN_N
+.subckt yb_booster VDD VSS VPB VREG SUM CG BEN BEN_N
 rben  BEN   VSS 1meg
 rbenn BEN_N VSS 1meg
 .ends yb_booster

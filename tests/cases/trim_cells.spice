@@ -5,7 +5,7 @@
 * code 16 is gain times the ideal. FS holds that current in uA. gain_lo and
 * gain_hi come from the header.
 
-.subckt yb_bias VDD VSS IREF VPT VB_LO VB_HI VREG VDO ENL ENH
+.subckt yb_bias VDD VSS IREF VPT VPB VB_LO VB_HI VREG VDO ENL ENH
 + TL4 TL3 TL2 TL1 TL0 TH4 TH3 TH2 TH1 TH0
 blo  VB_LO VSS v = (v(ENL) > 0.9) * (84 + 16*(v(TL4) > 0.9) + 8*(v(TL3) > 0.9)
 + + 4*(v(TL2) > 0.9) + 2*(v(TL1) > 0.9) + (v(TL0) > 0.9)) / 100
@@ -13,6 +13,7 @@ bhi  VB_HI VSS v = (v(ENH) > 0.9) * (84 + 16*(v(TH4) > 0.9) + 8*(v(TH3) > 0.9)
 + + 4*(v(TH2) > 0.9) + 2*(v(TH1) > 0.9) + (v(TH0) > 0.9)) / 100
 rref IREF VSS 100k
 rpt  VPT  VSS 1meg
+rpb  VPB  VSS 1meg
 rreg VREG VSS 1meg
 rdo  VDO  VSS 1meg
 .ends yb_bias
@@ -30,7 +31,7 @@ rcg   CG  VSS 1meg
 rsum  SUM VSS 1meg
 .ends yb_dac
 
-.subckt yb_booster VDD VSS VPT VREG SUM CG BEN BEN_N
+.subckt yb_booster VDD VSS VPB VREG SUM CG BEN BEN_N
 rben  BEN   VSS 1meg
 rbenn BEN_N VSS 1meg
 .ends yb_booster
