@@ -111,3 +111,57 @@ analog-only run took 4.2 s of CPU per simulated us with KLU). KLU halves the
 time of a whole-channel transient and is set for every bench. The CODE and RANGE
 registers were dropped from yb_ctrl, which takes the logic from 23 to 16
 flip-flops, because both inputs are static while a pulse runs.
+
+2. Missed limits
+================
+
+Each limit below was missed in the first whole sign-off run of the channel
+(``signoff run signoff/yelbridge.toml`` in a clean clone, schematic netlists,
+logic as the kit's transistors). That run is the first recorded attempt at
+each of them. Its figures are listed in ``signoff/pending`` and in the README.
+
+2.1 pulse_hi balancing phase
+----------------------------
+
+At tt, PH_B_PASSIVE held 246.3 uA until about 48.5 us. From there to the end of
+the phase the load current shows spikes of up to 900 uA (doc/pulse_hi_tt.png)
+instead of one smooth handover, and between them it stands near 249.3 uA. The
+spikes pull the phase mean down by 6 uA, which leaves the settled part 3.7%
+away from it (settle_us 19.5 us) and loses about 140 pC of the phase charge
+(charge_mismatch_pct 2.55%). The sequence of DROPOUT, anode enable and ground
+release around 48.5 us has not been examined yet. At ss_cold the balancing phase carried 600 pC more
+than PH_A (12.9%), and at ff_hot PH_A itself delivered only 191 uA
+(amp_error_pct 23%) although the compliance bench delivered 522 uA at the same
+corner. The handover and the ff_hot pulse are the next work.
+
+2.2 pulse_lo settling
+---------------------
+
+Both phases of pulse_lo balance within 0.75% at every corner, but each phase
+start overshoots (113 uA at 0.4 us into PH_A at tt) while the fast anode slew
+charges the cathode node through the load, and the current takes 2.4 to 4.3 us
+to come within 2%. A slower fast slew or a smaller cathode node is the next
+attempt.
+
+2.3 Device stress
+-----------------
+
+stress reported 6.2 V (tt) and 7.0 V (ff_hot) across the drain and source of
+the anode's 1.8 V slew sink and -2 to -4 V on the internal nodes of the
+trim-leg stacks (ss_cold),
+each for a few nanoseconds at a state change, while the sampled waveforms
+around them stay inside the rails. These nodes have almost no capacitance of
+their own. The drain-source figure of the 5 V devices (7.7 V at most) meets its
+limit. Their gate-source figure reached 5.52 V at ff_hot on a divider reset
+switch at 3.2 us, while VDD was still ramping: the reset gate rises to VSTIM less
+two diode drops before V_ON has come up. A third diode in that pull-up is the
+next attempt.
+
+2.4 Low-range trim at tt
+------------------------
+
+The search at tt settled on trim code 11 (4.75% low) although code 16 is within
+0.15%. The comparator reaches TEST and VTRIM through the same long-channel
+switches that isolate it from IBUS, and its kickback flowing through them adds
+an offset of the order of 40 mV. TEST and VTRIM need no isolation, so short
+switches on that side are the next attempt.

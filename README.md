@@ -27,7 +27,46 @@ switch controls.
 
 ## 1. Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic netlists (no block is drawn yet), with the control
+logic simulated as the kit's sky130_fd_sc_hd transistors. They were printed by one whole run of
+`signoff run signoff/yelbridge.toml` in a clean clone of commit 0854a70, at the corners of the
+locked limits (tt: 1.8 V, 27 C, VSTIM 6 V; ss_cold: 1.71 V, 0 C, VSTIM 5 V; ff_hot: 1.89 V, 70 C,
+VSTIM 7 V; stress at VSTIM 7 V at every corner). A row marked *open* is listed in `signoff/pending`.
+
+| Row | Limit | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|
+| main_function_tt (pulse_hi amp_error_pct) | at most 10% | 3.04 | | | met |
+| main_function (pulse_hi amp_error_pct) | at most 10% | 3.04 | 4.56 | 23.1 | open |
+| charge_balance_lo (pulse_lo charge_mismatch_pct) | at most 1% | 0.75 | 0.024 | 0.28 | met |
+| charge_balance_hi (pulse_hi charge_mismatch_pct) | at most 1% | 2.55 | 12.9 | 14.9 | open |
+| settle_lo (pulse_lo settle_us) | at most 2 us | 2.41 | 2.56 | 4.26 | open |
+| settle_hi (pulse_hi settle_us) | at most 2 us | 19.5 | 9.29 | 19.5 | open |
+| overhead (pulse_hi overhead_ua) | at most 90 uA | 35.5 | | | met |
+| compliance (current_error_pct, VSTIM 6 V) | at most 2% | 0.005 | 0.004 | 0.015 | met |
+| stress_lv (lv_vmax_v) | at most 1.98 V | 6.20 | 6.15 | 7.01 | open |
+| stress_hv_vgs (hv_vgs_max_v) | at most 5.5 V | 5.12 | 4.75 | 5.52 | open |
+| stress_hv_vds (hv_vds_max_v) | at most 10.5 V | 7.56 | 7.73 | 7.14 | met |
+| trim_lo (fs_error_lo_pct) | at most 4% | 4.75 | 1.59 | 1.56 | open |
+| trim_hi (fs_error_hi_pct) | at most 4% | 0.57 | 0.64 | 1.43 | met |
+| dnl_lo, dnl_hi (worst of 30 samples at tt) | at most 0.8 LSB | 0.161, 0.134 | | | met |
+| booster_stability (phase_margin_deg) | at least 45 deg | 86.7 | 86.4 | 86.9 | met |
+
+The untrimmed full-scale error is 0.15% (low range) and 0.57% (high range) at tt, 3.6% and 4.6% at
+ss_cold, and 4.3% and 3.6% at ff_hot. The stress run also prints the largest move of V_ON after
+power-up (0.28 V at tt and ss_cold, 0.04 V at ff_hot) and the highest bottom node of a stack (1.32 V at tt). The model,
+the logic benches and the OpenROAD flow are not built yet, so their rows are open.
+
+The main pulse at the typical corner is shown in the following plots (pulse_hi, then pulse_lo), from
+the same run.
+
+![pulse_hi at tt](doc/pulse_hi_tt.png)
+
+![pulse_lo at tt](doc/pulse_lo_tt.png)
+
+A whole-channel transient costs about 2.9 s of CPU per CLK cycle at tt with KLU (pulse_hi and
+pulse_lo: 2,360 s for 807 cycles; stress: 2,400 s for 915 cycles, each ngspice on its own core of
+the same run). The mapped logic is most of that cost. The whole sign-off took 73 minutes on 8
+cores, so it does not fit the 120-minute CI limit on a 2-core machine.
 
 ## 2. Set-up
 
@@ -40,8 +79,9 @@ make pulse
 make check
 ```
 
-`make check` is what CI runs (`.ci/run` installs the packages first). It needs these tools, which the
-machine provides: ngspice 45, Yosys with read_slang, Icarus Verilog, the SKY130 kit under `$PDK_ROOT`,
+`make check` is what CI runs (`.ci/run` installs the packages first). The plots are made by
+`scripts/plot_pulse.py` from a pulse run's `pulse.txt`, with matplotlib installed. The sign-off needs
+these tools, which the machine provides: ngspice 45, Yosys with read_slang, Icarus Verilog, the SKY130 kit under `$PDK_ROOT`,
 and `signoff`, the project's sign-off command. Only a last line of `SIGNOFF PASS` from `signoff run`
 is signed off. `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`, which is
 the one list of what is not met or not built yet.
