@@ -30,8 +30,10 @@ first-cut channel, and the testbench or test that covers it. A row marked
      - blocks settle_hi
      - yb_ctrl turns the anode on while the current-limited ground path still
        holds the electrode and releases the ground 4 clocks later. yb_anode
-       then slews the electrode through its Miller capacitor (0.75 pF) at
-       about 2 V/us, with the fast current only at a phase start.
+       then slews the electrode through its Miller capacitor (0.5 pF) at
+       about 1.2 V/us, with the fast current only at a phase start. The first
+       sign-off run still shows spikes in this handover (open, see the design
+       notes).
      - pulse_hi settle_us at every corner
    * - R2
      - Stress bench at VSTIM 7 V: during a dead time the DAC keeps sinking
@@ -92,7 +94,7 @@ first-cut channel, and the testbench or test that covers it. A row marked
      - VSTIM before VDD: both level-shifter inputs are low and the anode is
        weakly on while V_ON is 0 V.
      - stress_lv at risk
-     - A weak pull-up (three 0.42/20 pfets from VSTIM, gate at VSTIM_LO)
+     - A weak pull-up (six 0.42/20 pfets in series from VSTIM, gate at VSTIM_LO)
        holds each anode gate at VSTIM, and a leak in yb_clamp keeps VSTIM_LO
        below VSTIM without VDD. The stress testbench starts each level
        shifter with its gate node low.
@@ -107,16 +109,19 @@ first-cut channel, and the testbench or test that covers it. A row marked
    * - R12
      - About 1 s of CPU per CLK cycle gives about 57 min of CI on 8 cores.
      - CI time at risk
-     - KLU, pulse windows of 59.5 us and a stress window of 67.5 us, block
-       faults only. The seconds per cycle are recorded in the README.
+     - KLU, pulse windows of 59.5 us and a stress window of 67.5 us, a fault
+       aimed at the dnl row only. Measured: about 2.9 s of CPU per CLK cycle
+       and 73 minutes for the whole sign-off on 8 cores, recorded in the
+       README. A 2-core machine would exceed 120 minutes (open).
      - CI wall time
    * - R13
      - A rising electrode pumps a blocking stack's floating bottom node to
        about 2.6 V.
      - blocks stress_lv
-     - A 1 uA switched bleed holds the bottom node of a stack that is not
-       selected, so it conducts that current and every device keeps about a
-       third of alpha V_E.
+     - A 0.87 uA bleed on the bottom node runs while the stack's own anode is
+       on, so the blocking stack conducts that current and every device keeps
+       about a third of alpha V_E. The first run printed 1.32 V at most on a
+       bottom node.
      - stress bot_max_v and lv_vmax_v
    * - R14
      - A StrongARM wired to IBUS kicks back every clock and moves I_load by

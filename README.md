@@ -54,7 +54,9 @@ VSTIM 7 V; stress at VSTIM 7 V at every corner). A row marked *open* is listed i
 The untrimmed full-scale error is 0.15% (low range) and 0.57% (high range) at tt, 3.6% and 4.6% at
 ss_cold, and 4.3% and 3.6% at ff_hot. The stress run also prints the largest move of V_ON after
 power-up (0.28 V at tt and ss_cold, 0.04 V at ff_hot) and the highest bottom node of a stack (1.32 V at tt). The model,
-the logic benches and the OpenROAD flow are not built yet, so their rows are open.
+the logic benches and the OpenROAD flow are not built yet, so their rows are open. Of the stretch
+rows, charge_balance_lo_stretch reads 0.75% against 0.3% and compliance_stretch (VSTIM 5.7 V)
+reads 31.5% at ff_hot, 0.010% at tt and 0.005% at ss_cold.
 
 The main pulse at the typical corner is shown in the following plots (pulse_hi, then pulse_lo), from
 the same run.
@@ -63,7 +65,7 @@ the same run.
 
 ![pulse_lo at tt](doc/pulse_lo_tt.png)
 
-A whole-channel transient costs about 2.9 s of CPU per CLK cycle at tt with KLU (pulse_hi and
+A whole-channel transient costs 2.6 to 2.9 s of CPU per CLK cycle at tt with KLU (pulse_hi and
 pulse_lo: 2,360 s for 807 cycles; stress: 2,400 s for 915 cycles, each ngspice on its own core of
 the same run). The mapped logic is most of that cost. The whole sign-off took 73 minutes on 8
 cores, so it does not fit the 120-minute CI limit on a 2-core machine.
