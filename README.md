@@ -121,5 +121,7 @@ an active phase, and the anode then charges the load without limit.
 | benches/ | ngspice testbenches |
 | yelbridge/ | measurement code (charge, settling, stress scan, DNL) and the trim search |
 | sizing/ | gm/ID and delay tables built from ngspice sweeps into build/sizing |
+| scripts/ | Yosys script, the SPICE writer of the mapped logic, and the README plot |
+| tests/ | pytest tests, the logic testbench, test inputs (cases/) and planted faults (faults/) |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | doc/ | design review table and design notes |
