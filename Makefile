@@ -5,10 +5,8 @@
 PDK_ROOT ?= /opt/pdk
 PDK      ?= sky130A
 PYTHON   ?= python3
-YOSYS    ?= yosys
+IVERILOG ?= iverilog
 
-CELLS    := $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd
-LIBERTY  := $(CELLS)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 
 .DEFAULT_GOAL := all
 .PHONY: all test clean
@@ -25,19 +23,12 @@ LOGIC := build/logic
 .PHONY: logic test-logic
 all: logic
 
+logic: $(LOGIC)/yb_ctrl.vvp
 
-logic: $(LOGIC)/yb_ctrl.v $(LOGIC)/yb_ctrl.spice
-
-# abc hangs when TMPDIR is a long path, so Yosys gets /tmp
-$(LOGIC)/yb_ctrl.v: rtl/yb_ctrl.sv scripts/yosys_ctrl.tcl
+# Icarus image of the logic for the d_cosim bridges of the whole-channel benches
+$(LOGIC)/yb_ctrl.vvp: rtl/yb_ctrl.sv benches/yb_ctrl_cosim.sv
 	mkdir -p $(@D)
-	TMPDIR=/tmp LIBERTY=$(LIBERTY) RTL=$< NETLIST=$@ \
-	    $(YOSYS) -q -l $(LOGIC)/yosys.log -c scripts/yosys_ctrl.tcl
-
-$(LOGIC)/yb_ctrl.spice: $(LOGIC)/yb_ctrl.v scripts/netlist_spice.py
-	$(PYTHON) scripts/netlist_spice.py $< $@ \
-	    --kit-spice $(CELLS)/spice/sky130_fd_sc_hd.spice \
-	    --kit-verilog $(CELLS)/verilog/sky130_fd_sc_hd__blackbox.v
+	$(IVERILOG) -g2012 -s yb_ctrl_cosim -o $@ benches/yb_ctrl_cosim.sv rtl/yb_ctrl.sv
 
 test-logic:
 	$(PYTHON) -m pytest -q tests/test_ctrl.py

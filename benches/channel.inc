@@ -3,12 +3,19 @@
 * ------------------------------------------------------------------------------
 .include ../spice/yb_channel.spice
 
+* Logic co-simulation
+* The RTL of yb_ctrl runs in Icarus behind the bridges of its subcircuit.
+.model yb_ctrl_adc adc_bridge (in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p)
+.model yb_ctrl_dac dac_bridge (out_low=0 out_high={vdd} t_rise=50p t_fall=50p)
+.model yb_ctrl_rtl d_cosim (simulation="ivlng" sim_args=["$ROOT/build/logic/yb_ctrl.vvp"] delay=0.3n)
+
 * Reference
 iiref  0 iref 5u
 
 * Clock
-* 13.56 MHz with 2 ns edges. Every logic input changes near a falling edge.
-vclk   clks  0 pulse(0 {vdd} 0 2n 2n 34.873n 73.746n)
+* 13.56 MHz with 2 ns edges from tclk0 on. Every logic input changes near a
+* falling edge.
+vclk   clks  0 pulse(0 {vdd} {tclk0} 2n 2n 34.873n 73.746n)
 rclk   clks  clk 100
 vrstn  rstns 0 pwl(0 0 {trstn} 0 {trstn+2n} {vdd})
 rrstn  rstns rst_n 100
@@ -18,12 +25,15 @@ rst1   st1 state1 100
 rst0   st0 state0 100
 
 * Amplitude and trim
-vcode5 c5 0 {vdd*code5}
-vcode4 c4 0 {vdd*code4}
-vcode3 c3 0 {vdd*code3}
-vcode2 c2 0 {vdd*code2}
-vcode1 c1 0 {vdd*code1}
-vcode0 c0 0 {vdd*code0}
+* CODE changes from code to code_late at tcode. Bit k of an integer is given by
+* bit(value, k).
+.func bit(value, index) {floor(value/pow(2,index)) - 2*floor(value/pow(2,index+1))}
+vcode5 c5 0 pwl(0 {vdd*bit(code,5)} {tcode} {vdd*bit(code,5)} {tcode+2n} {vdd*bit(code_late,5)})
+vcode4 c4 0 pwl(0 {vdd*bit(code,4)} {tcode} {vdd*bit(code,4)} {tcode+2n} {vdd*bit(code_late,4)})
+vcode3 c3 0 pwl(0 {vdd*bit(code,3)} {tcode} {vdd*bit(code,3)} {tcode+2n} {vdd*bit(code_late,3)})
+vcode2 c2 0 pwl(0 {vdd*bit(code,2)} {tcode} {vdd*bit(code,2)} {tcode+2n} {vdd*bit(code_late,2)})
+vcode1 c1 0 pwl(0 {vdd*bit(code,1)} {tcode} {vdd*bit(code,1)} {tcode+2n} {vdd*bit(code_late,1)})
+vcode0 c0 0 pwl(0 {vdd*bit(code,0)} {tcode} {vdd*bit(code,0)} {tcode+2n} {vdd*bit(code_late,0)})
 vrange rg 0 {vdd*range}
 rcode5 c5 code5 100
 rcode4 c4 code4 100
@@ -32,18 +42,26 @@ rcode2 c2 code2 100
 rcode1 c1 code1 100
 rcode0 c0 code0 100
 rrange rg range 100
-vtrim4 t4 0 {vdd}
-vtrim0 t0 0 0
-rtl4   t4 tl4 100
-rtl3   t0 tl3 100
-rtl2   t0 tl2 100
-rtl1   t0 tl1 100
-rtl0   t0 tl0 100
-rth4   t4 th4 100
-rth3   t0 th3 100
-rth2   t0 th2 100
-rth1   t0 th1 100
-rth0   t0 th0 100
+vtl4   tl4s 0 {vdd*bit(trim_lo,4)}
+vtl3   tl3s 0 {vdd*bit(trim_lo,3)}
+vtl2   tl2s 0 {vdd*bit(trim_lo,2)}
+vtl1   tl1s 0 {vdd*bit(trim_lo,1)}
+vtl0   tl0s 0 {vdd*bit(trim_lo,0)}
+vth4   th4s 0 {vdd*bit(trim_hi,4)}
+vth3   th3s 0 {vdd*bit(trim_hi,3)}
+vth2   th2s 0 {vdd*bit(trim_hi,2)}
+vth1   th1s 0 {vdd*bit(trim_hi,1)}
+vth0   th0s 0 {vdd*bit(trim_hi,0)}
+rtl4   tl4s tl4 100
+rtl3   tl3s tl3 100
+rtl2   tl2s tl2 100
+rtl1   tl1s tl1 100
+rtl0   tl0s tl0 100
+rth4   th4s th4 100
+rth3   th3s th3 100
+rth2   th2s th2 100
+rth1   th1s th1 100
+rth0   th0s th0 100
 
 * Test pins
 vvtrim vtrim 0 0.6

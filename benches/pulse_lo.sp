@@ -3,8 +3,8 @@ pulse_lo: low-range charge-balanced pulse, 63 uA into 40 kohm and 2.5 nF
 * pulse_lo.sp  low-range pulse with active balancing phase
 * ------------------------------------------------------------------------------
 .param vdd=1.8 vstim=6.0
-.param code5=1 code4=1 code3=1 code2=1 code1=1 code0=1 range=0
-.param trstn=0.18437u
+.param code=63 code_late=63 tcode=1 range=0 trim_lo=16 trim_hi=16
+.param tclk0=0 trstn=0.18437u
 .include channel.inc
 
 * Supplies
@@ -12,11 +12,15 @@ vvdd   vdd   0 {vdd}
 vvstim vstim 0 {vstim}
 
 * State sequence
-* REST, RESET, REST, ARM, PH_A, GAP, PH_B, HOLD_E1, REST
-vstate3 st3 0 pwl(0.00000u 0 56.01009u 0 56.01209u {vdd} 59.03367u {vdd} 59.03567u 0)
-vstate2 st2 0 pwl(0.00000u 0 6.01030u 0 6.01230u {vdd} 25.99547u {vdd} 25.99747u 0 36.02492u 0 36.02692u {vdd} 56.01009u {vdd} 56.01209u 0)
-vstate1 st1 0 pwl(0.00000u 0 4.01916u 0 4.02116u {vdd} 6.01030u {vdd} 6.01230u 0 25.99547u 0 25.99747u {vdd} 59.03367u {vdd} 59.03567u 0)
-vstate0 st0 0 pwl(0.00000u {vdd} 2.98671u {vdd} 2.98871u 0 3.87166u 0 3.87366u {vdd} 4.01916u {vdd} 4.02116u 0 25.99547u 0 25.99747u {vdd} 36.02492u {vdd} 36.02692u 0 56.01009u 0 56.01209u {vdd})
+* Falling edge k of CLK is at 36.873 ns + k x 73.746 ns. REST from RST_N,
+* RESET at k = 100 (the divider is restored 136 clocks after RST_N), ARM at
+* k = 152, PH_A at 179, GAP at 450, the balancing phase at 586, HOLD_E1 at 857
+* and REST at 898.
+* REST, RESET, ARM, PH_A, GAP, PH_B, HOLD_E1, REST
+vstate3 st3 0 pwl(0.00000u 0 63.23720u 0 63.23920u {vdd} 66.26078u {vdd} 66.26278u 0)
+vstate2 st2 0 pwl(0.00000u 0 13.23741u 0 13.23941u {vdd} 33.22257u {vdd} 33.22457u 0 43.25203u 0 43.25403u {vdd} 63.23720u {vdd} 63.23920u 0)
+vstate1 st1 0 pwl(0.00000u 0 11.24627u 0 11.24827u {vdd} 13.23741u {vdd} 13.23941u 0 33.22257u 0 33.22457u {vdd} 66.26078u {vdd} 66.26278u 0)
+vstate0 st0 0 pwl(0.00000u {vdd} 7.41147u {vdd} 7.41347u 0 33.22257u 0 33.22457u {vdd} 43.25203u {vdd} 43.25403u 0 63.23720u 0 63.23920u {vdd})
 
 * Load
 vload  e1 nload 0
@@ -24,7 +28,7 @@ rload  nload nmid 40k
 cload  nmid e0 2.5n
 
 .save i(vload) i(vvdd) i(vvstim)
-.tran 20n 59.5u
+.tran 20n 66.8u
 .control
 run
 set wr_singlescale

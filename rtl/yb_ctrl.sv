@@ -65,11 +65,15 @@ module yb_ctrl (
   localparam logic [3:0] HOLD_E0      = 4'd10;
   localparam logic [3:0] HOLD_E1      = 4'd11;
 
-  localparam int REST_DWELL = 28;  // clocks of REST before RESET may assert RDIV
-  localparam int DROP_BLANK = 7;   // comparator decisions ignored after a state change
-  localparam int FAST_SLEW  = 14;  // clocks of fast anode slew at a phase start
-  localparam int HANDOVER   = 4;   // clocks the ground path overlaps the anode
-  localparam int AGE_MAX    = 31;
+  // The dwell covers the discharge of one whole phase of charge (504 uA for
+  // 20 us) through the current-limited ground paths before the divider is reset.
+  localparam int REST_DWELL    = 136;  // clocks of REST before RDIV asserts
+  localparam int BLANK_ACTIVE  = 20;   // decisions ignored after an active phase starts
+  localparam int BLANK_PASSIVE = 7;    // decisions ignored after a passive phase starts
+  localparam int FAST_SLEW     = 14;   // clocks of fast anode slew at a phase start
+  localparam int HANDOVER_FAST = 6;    // clocks of fast anode pull at a handover start
+  localparam int HANDOVER      = 20;   // clocks the ground path overlaps the anode
+  localparam int AGE_MAX       = 255;
 
   // ------------------------------------------------------------------------------
   // Registers
@@ -77,8 +81,10 @@ module yb_ctrl (
 
   logic [3:0] sample;
   logic [3:0] state;
-  logic [4:0] age;
-  logic       armed;
+  logic [7:0] age;
+  logic [7:0] rest_age;
+  logic       rdiv_q;
+  logic       drop_sample;
   logic       drop_last;
   logic       dropout;
 
@@ -88,43 +94,56 @@ module yb_ctrl (
   // codes 12 to 15 are taken as REST when accepted
   wire [3:0] state_decoded = (state_in[3] && state_in[2]) ? REST : state_in;
   wire       change        = (state_in == sample) && (state_decoded != state);
+  wire [3:0] state_next    = change ? state_decoded : state;
 
   wire phase     = state[3:2] == 2'b01;
   wire passive   = phase && state[0];
   wire trim      = state[3:1] == 3'b100;
   wire rest_like = state == REST || state == RESET;
+  wire rest_next = state_next == REST || state_next == RESET;
 
   // The second of two consecutive samples must itself fall past the blanking
-  // window, so the pair needs an age of one more than DROP_BLANK.
-  wire drop_pair = DROP && drop_last && age >= DROP_BLANK + 1;
+  // window, so the pair needs an age of one more than the window.
+  wire [7:0] blank     = passive ? 8'(BLANK_PASSIVE) : 8'(BLANK_ACTIVE);
+  wire       drop_pair = drop_sample && drop_last && age >= blank + 8'd1;
 
   // The age counter restarts when a passive phase latches its dropout, so it
-  // times the handover instead. F is never driven in passive phases.
+  // times the handover instead. F is only driven there for the first clocks.
   wire handover_start = passive && !dropout && drop_pair;
+
+  wire [7:0] rest_age_next = !rest_next ? 8'd0 :
+                             (rest_age == 8'(AGE_MAX)) ? rest_age : rest_age + 8'd1;
+
+  // DROP is taken on the falling edge, half a clock after the comparator decides.
+  always_ff @(negedge CLK or negedge RST_N) begin
+    if (!RST_N)
+      drop_sample <= 1'b0;
+    else
+      drop_sample <= DROP;
+  end
 
   always_ff @(posedge CLK or negedge RST_N) begin
     if (!RST_N) begin
       sample    <= REST;
       state     <= REST;
       age       <= '0;
-      armed     <= 1'b0;
+      rest_age  <= '0;
+      rdiv_q    <= 1'b0;
       drop_last <= 1'b0;
       dropout   <= 1'b0;
     end else begin
       sample    <= state_in;
-      drop_last <= DROP;
-
-      if (change)
-        state <= state_decoded;
+      state     <= state_next;
+      drop_last <= drop_sample;
+      rest_age  <= rest_age_next;
 
       if (change || handover_start)
         age <= '0;
-      else if (age != AGE_MAX)
-        age <= age + 5'd1;
+      else if (age != 8'(AGE_MAX))
+        age <= age + 8'd1;
 
-      // age is zero on the first clock after a change, so REST_DWELL - 1 here
-      // means REST has been held for REST_DWELL clocks by this edge
-      armed   <= rest_like && (armed || (state == REST && age >= REST_DWELL - 1));
+      // REST and RESET both restore the divider once the dwell has passed
+      rdiv_q  <= rest_next && rest_age_next >= 8'(REST_DWELL);
       dropout <= phase && !change && (dropout || drop_pair);
     end
   end
@@ -134,8 +153,9 @@ module yb_ctrl (
   // ------------------------------------------------------------------------------
 
   wire bias     = phase || state == ARM || state == GAP;
-  wire released = dropout && age >= HANDOVER;
-  wire fast     = age < FAST_SLEW;
+  wire released = dropout && age >= 8'(HANDOVER);
+  wire fast     = age < 8'(FAST_SLEW);
+  wire pull     = dropout && age < 8'(HANDOVER_FAST);
   wire grounded = rest_like || state == ARM || trim;
 
   assign G0 = grounded || state == HOLD_E0 || (state == PH_B_PASSIVE && !released);
@@ -144,10 +164,10 @@ module yb_ctrl (
   assign S1 = state == PH_B || state == PH_B_PASSIVE;
   assign A0 = state == PH_B || (state == PH_B_PASSIVE && dropout);
   assign A1 = state == PH_A || (state == PH_A_PASSIVE && dropout);
-  assign F0 = state == PH_B && fast;
-  assign F1 = state == PH_A && fast;
+  assign F0 = (state == PH_B && fast) || (state == PH_B_PASSIVE && pull);
+  assign F1 = (state == PH_A && fast) || (state == PH_A_PASSIVE && pull);
 
-  assign RDIV = state == RESET && armed;
+  assign RDIV = rdiv_q;
 
   // CODE and RANGE are static while a pulse runs, so they reach the bit
   // enables without a register. Every other output comes from registers only.

@@ -6,8 +6,13 @@
 + TRIM_LO4 TRIM_LO3 TRIM_LO2 TRIM_LO1 TRIM_LO0 TRIM_HI4 TRIM_HI3 TRIM_HI2 TRIM_HI1 TRIM_HI0
 + TEST VTRIM DROPOUT
 
+* Clock buffer
+* The comparator and the logic take CLK from a kit clock buffer, so the pin's
+* own edge only has to reach one gate.
+xclkb  CLK VSS VSS VDD VDD CLKB sky130_fd_sc_hd__clkbuf_4
+
 * Control logic
-xctrl  VDD VSS CLK RST_N STATE3 STATE2 STATE1 STATE0 RANGE CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 DROP
+xctrl  VDD VSS CLKB RST_N STATE3 STATE2 STATE1 STATE0 RANGE CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 DROP
 + G0 G1 S0 S1 A0 A1 F0 F1 RDIV ENL ENH BEN OI OT BL5 BL4 BL3 BL2 BL1 BL0 BH5 BH4 BH3 BH2 BH1 BH0
 + CEN CSEL DROPOUT yb_ctrl
 
@@ -20,7 +25,7 @@ xbias  VDD VSS IREF VPT VPB VB_LO VB_HI VREG VDO ENL ENH
 xdac   IBUS TEST VSS VB_LO VB_HI CG SUM OI OT
 + BL5 BL4 BL3 BL2 BL1 BL0 BH5 BH4 BH3 BH2 BH1 BH0 yb_dac
 xboost VDD VSS VPB VREG SUM CG BEN BEN_N yb_booster
-xcmp   VDD VSS CLK CEN CSEL CSEL_N IBUS VDO TEST VTRIM DROP yb_cmp
+xcmp   VDD VSS CLKB CEN CSEL CSEL_N IBUS VDO TEST VTRIM DROP yb_cmp
 
 * High-voltage side
 xclamp VSTIM VSTIM_LO VDD VSS IREF RDIV_N RG yb_clamp

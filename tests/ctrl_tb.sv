@@ -24,6 +24,12 @@ module ctrl_tb;
 
   localparam real HALF_PERIOD = 36.875;
 
+  localparam int DWELL         = 136;
+  localparam int BLANK_PASSIVE = 7;
+  localparam int FAST          = 14;
+  localparam int PULL          = 6;
+  localparam int OVERLAP       = 20;
+
   localparam logic [5:0] CODE_LO = 6'b100110;
   localparam logic [5:0] CODE_HI = 6'b011001;
 
@@ -186,6 +192,12 @@ module ctrl_tb;
     repeat (count) @(negedge clk);
   endtask
 
+  // DROP moves 1 ns after a falling edge, so the falling-edge sampler takes it
+  // one clock later, as it takes a comparator decision.
+  task automatic set_drop(input logic level);
+    #1 drop = level;
+  endtask
+
   task automatic enter(input int state_code, input int count);
     state_in = 4'(state_code);
     clocks(count);
@@ -308,63 +320,61 @@ module ctrl_tb;
   endtask
 
   task automatic test_dwell();
-    outputs_t armed;
+    outputs_t restored;
 
-    armed = row(RESET, 1'b0, 6'd0);
-    armed.rdiv = 1'b1;
+    restored = row(REST, 1'b0, 6'd0);
+    restored.rdiv = 1'b1;
 
+    // REST restores the divider by itself once the dwell has passed
     enter(GAP, 4);
-    enter(REST, 27);
-    enter(RESET, 2);
-    check("RESET after 27 clocks of REST", row(RESET, 1'b0, 6'd0));
-    clocks(40);
-    check("RESET does not count as REST", row(RESET, 1'b0, 6'd0));
-
-    enter(GAP, 4);
-    enter(REST, 28);
-    enter(RESET, 1);
-    check("RESET sampled once", row(REST, 1'b0, 6'd0));
+    enter(REST, DWELL);
+    check("REST one clock short of the dwell", row(REST, 1'b0, 6'd0));
     clocks(1);
-    check("RESET after 28 clocks of REST", armed);
-    clocks(10);
-    check("RESET held", armed);
-    enter(REST, 3);
-    check("REST between RESETs", row(REST, 1'b0, 6'd0));
+    check("REST after the dwell", restored);
     enter(RESET, 2);
-    check("RESET again, only REST since", armed);
+    check("RESET after the dwell", restored);
+    clocks(10);
+    check("RESET held", restored);
+    enter(REST, 3);
+    check("REST between RESETs", restored);
 
-    enter(REST, 40);
+    // RDIV falls with the change of state
+    enter(ARM, 2);
+    check("ARM after the dwell", row(ARM, 1'b0, 6'd0));
+
+    // RESET counts toward the dwell, and nothing else does
     enter(GAP, 4);
     enter(RESET, 2);
     check("GAP to RESET", row(RESET, 1'b0, 6'd0));
-    clocks(40);
-    check("GAP to RESET, held", row(RESET, 1'b0, 6'd0));
+    clocks(DWELL - 2);
+    check("RESET one clock short of the dwell", row(RESET, 1'b0, 6'd0));
+    clocks(1);
+    check("RESET after the dwell from GAP", restored);
 
     enter(REST, 40);
     enter(ARM, 4);
     enter(RESET, 2);
     check("ARM to RESET", row(RESET, 1'b0, 6'd0));
+    enter(HOLD_E1, 4);
+    enter(REST, DWELL);
+    check("REST after HOLD, one clock short", row(REST, 1'b0, 6'd0));
 
     enter(GAP, 4);
-    enter(13, 28);
-    enter(RESET, 2);
-    check("RESET after 28 clocks of code 13", armed);
+    enter(13, DWELL + 1);
+    check("code 13 after the dwell", restored);
 
     // RST_N restarts the dwell
-    enter(GAP, 4);
     enter(REST, 20);
     power_on_reset();
-    clocks(20);
-    enter(RESET, 2);
-    check("RESET 22 clocks after RST_N", row(RESET, 1'b0, 6'd0));
-    enter(REST, 28);
-    enter(RESET, 2);
-    check("RESET, dwell after RST_N", armed);
-    enter(REST, 4);
+    clocks(DWELL - 1);
+    check("REST one clock short of the dwell after RST_N", row(REST, 1'b0, 6'd0));
+    clocks(1);
+    check("REST after the dwell from RST_N", restored);
+    enter(GAP, 4);
   endtask
 
-  // Drives DROP from a pattern (bit k is the level sampled on the k-th rising edge
-  // after the phase is accepted) and checks DROPOUT after every edge.
+  // Drives DROP from a pattern (bit k is the level set in the k-th clock after
+  // the phase is accepted) and checks DROPOUT at every falling edge.
   task automatic run_drop(input string label, input int state_code,
                           input logic [31:0] pattern, input logic [31:0] latched);
     outputs_t expected;
@@ -373,15 +383,15 @@ module ctrl_tb;
     enter(GAP, 4);
     enter(state_code, 2);
     for (int k = 1; k < 32; k++) begin
-      drop = pattern[k];
+      set_drop(pattern[k]);
       clocks(1);
       expected = row(state_code, 1'b0, CODE_LO);
-      expected.f0 = state_code == PH_B && k < 14;
-      expected.f1 = state_code == PH_A && k < 14;
+      expected.f0 = state_code == PH_B && k < FAST;
+      expected.f1 = state_code == PH_A && k < FAST;
       expected.dropout = latched[k];
       check($sformatf("%s, clock %0d", label, k), expected);
     end
-    drop = 1'b0;
+    set_drop(1'b0);
   endtask
 
   task automatic test_dropout();
@@ -391,58 +401,89 @@ module ctrl_tb;
     code = CODE_LO;
     range_sel = 1'b0;
 
-    run_drop("blanking only", PH_A, 32'h0000_00fe, 32'h0);
-    run_drop("last blanked and first counted", PH_A, 32'h0000_0180, 32'h0);
-    run_drop("first two counted", PH_B, 32'h0000_0300, 32'hffff_fe00);
-    run_drop("held from the start", PH_A, 32'hffff_fffe, 32'hffff_fe00);
-    run_drop("lone decisions", PH_B, 32'h0000_5400, 32'h0);
-    run_drop("pair after lone decisions", PH_A, 32'h0001_9400, 32'hffff_0000);
+    // active phases ignore the first 1.5 us of decisions
+    run_drop("blanking only", PH_A, 32'h001f_fffe, 32'h0);
+    run_drop("last pair inside the blanking", PH_B, 32'h0018_0000, 32'h0);
+    run_drop("first pair counted", PH_A, 32'h0030_0000, 32'hffc0_0000);
+    run_drop("held from the start", PH_B, 32'hffff_fffe, 32'hffc0_0000);
+    run_drop("lone decisions", PH_A, 32'h0540_0000, 32'h0);
+    run_drop("pair after lone decisions", PH_B, 32'h1940_0000, 32'he000_0000);
+
+    // DROP is taken between rising edges, so a glitch at each rising edge is lost
+    drop = 1'b0;
+    enter(GAP, 4);
+    enter(PH_A, 2);
+    for (int k = 1; k < 32; k++) begin
+      #(HALF_PERIOD - 3) drop = 1'b1;
+      #6 drop = 1'b0;
+      clocks(1);
+      expected = row(PH_A, 1'b0, CODE_LO);
+      expected.f1 = k < FAST;
+      check($sformatf("glitch at the rising edge, clock %0d", k), expected);
+    end
+
+    // passive phases ignore only the first 0.5 us
+    drop = 1'b0;
+    enter(GAP, 4);
+    enter(PH_B_PASSIVE, 2);
+    for (int k = 1; k < 14; k++) begin
+      set_drop(k == 6 || k == 7);
+      clocks(1);
+      check($sformatf("passive pair inside the blanking, clock %0d", k),
+            row(PH_B_PASSIVE, 1'b0, CODE_LO));
+    end
+    set_drop(1'b0);
 
     // cleared on every change of state
     enter(GAP, 4);
-    enter(PH_A, 16);
-    drop = 1'b1;
+    enter(PH_A, 30);
+    set_drop(1'b1);
     clocks(3);
-    drop = 1'b0;
+    set_drop(1'b0);
     expected = row(PH_A, 1'b0, CODE_LO);
     expected.dropout = 1'b1;
     check("latched in PH_A", expected);
     enter(PH_A_PASSIVE, 2);
     check("cleared entering PH_A_PASSIVE", row(PH_A_PASSIVE, 1'b0, CODE_LO));
-    drop = 1'b1;
+    set_drop(1'b1);
     clocks(12);
-    drop = 1'b0;
+    set_drop(1'b0);
     enter(PH_B, 2);
     expected = row(PH_B, 1'b0, CODE_LO);
     expected.f0 = 1'b1;
     check("cleared entering PH_B", expected);
 
     // no dropout outside phase and trim states
-    drop = 1'b1;
+    set_drop(1'b1);
     foreach (quiet_codes[index]) begin
       enter(quiet_codes[index], 12);
       check($sformatf("no dropout in code %0d", quiet_codes[index]),
             row(quiet_codes[index], 1'b0, CODE_LO));
     end
-    drop = 1'b0;
+    set_drop(1'b0);
 
     // trim states pass the last sample through
     for (int state_code = TRIM_LO; state_code <= TRIM_HI; state_code++) begin
       enter(state_code, 4);
-      drop = 1'b1;
+      set_drop(1'b1);
+      clocks(1);
+      #5;
+      check($sformatf("trim code %0d, DROP taken, not yet passed", state_code),
+            row(state_code, 1'b0, CODE_LO));
       clocks(1);
       expected = row(state_code, 1'b0, CODE_LO);
       expected.dropout = 1'b1;
       check($sformatf("trim code %0d, DROP sampled high", state_code), expected);
-      drop = 1'b0;
-      clocks(1);
+      set_drop(1'b0);
+      clocks(2);
       check($sformatf("trim code %0d, DROP sampled low", state_code),
             row(state_code, 1'b0, CODE_LO));
     end
     enter(REST, 4);
   endtask
 
-  // The latch is set by the edge `latch_clock` after the phase start.
+  // The latch is set by the edge before the falling edge `latch_clock` after the
+  // phase start.
   task automatic run_handover(input int state_code, input int latch_clock);
     outputs_t expected;
     string    label;
@@ -450,25 +491,27 @@ module ctrl_tb;
     drop = 1'b0;
     enter(GAP, 4);
     enter(state_code, 2);
-    for (int k = 1; k < latch_clock + 12; k++) begin
-      drop = k == latch_clock - 1 || k == latch_clock;
+    for (int k = 1; k < latch_clock + OVERLAP + 4; k++) begin
+      set_drop(k == latch_clock - 2 || k == latch_clock - 1);
       clocks(1);
       expected = row(state_code, 1'b0, CODE_LO);
       if (k >= latch_clock) begin
         expected.dropout = 1'b1;
         if (state_code == PH_A_PASSIVE) begin
           expected.a1 = 1'b1;
-          expected.g1 = k < latch_clock + 4;
+          expected.f1 = k < latch_clock + PULL;
+          expected.g1 = k < latch_clock + OVERLAP;
         end else begin
           expected.a0 = 1'b1;
-          expected.g0 = k < latch_clock + 4;
+          expected.f0 = k < latch_clock + PULL;
+          expected.g0 = k < latch_clock + OVERLAP;
         end
       end
       label = $sformatf("handover in code %0d, latch at %0d, clock %0d",
                         state_code, latch_clock, k);
       check(label, expected);
     end
-    drop = 1'b0;
+    set_drop(1'b0);
   endtask
 
   task automatic test_handover();
@@ -487,8 +530,8 @@ module ctrl_tb;
       enter(state_code, 2);
       for (int k = 0; k < 20; k++) begin
         expected = row(state_code, 1'b0, CODE_LO);
-        expected.f0 = state_code == PH_B && k < 14;
-        expected.f1 = state_code == PH_A && k < 14;
+        expected.f0 = state_code == PH_B && k < FAST;
+        expected.f1 = state_code == PH_A && k < FAST;
         check($sformatf("fast slew in code %0d, clock %0d", state_code, k), expected);
         clocks(1);
       end
@@ -512,6 +555,7 @@ module ctrl_tb;
     foreach (probe_codes[index]) begin
       enter(GAP, 4);
       enter(probe_codes[index], 12);
+      #5;
       held = actual;
       state_in  = ~state_in;
       drop      = !drop;

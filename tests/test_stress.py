@@ -208,6 +208,71 @@ def test_standard_cell_span():
     assert worst.pair == ("vgnd", "vpb")
 
 
+@pytest.mark.parametrize("first, second", [(2.4, 2.1), (2.1, 2.4)])
+def test_ranking_orders_devices_and_times_the_excess(first, second):
+    waves = waves_for(TWO_LEVEL, xdut__xhva0__src=peak(first, 2e-6, 2e-6),
+                      xdut__xhva1__src=peak(second, 6e-6, 2e-6), xdut__vmid=0)
+    entries = stress.rankings(TWO_LEVEL, waves)["lv_vmax_v"]
+    (top, top_seconds), (runner, runner_seconds) = entries[:2]
+    assert top.device == ("xdut.xhva0.xm1" if first > second else "xdut.xhva1.xm1")
+    assert runner.device == ("xdut.xhva1.xm1" if first > second else "xdut.xhva0.xm1")
+    assert (top.value, runner.value) == (pytest.approx(2.4), pytest.approx(2.1))
+    # a triangle of 2 us half width spends 2 * 2 us * (1 - 1.98 / peak) above the limit
+    assert top_seconds == pytest.approx(4e-6 * (1 - 1.98 / 2.4), abs=0.2e-6)
+    assert runner_seconds == pytest.approx(4e-6 * (1 - 1.98 / 2.1), abs=0.2e-6)
+    assert all(seconds == 0 for _, seconds in entries[2:])
+
+
+def test_ranking_notes_name_the_limit():
+    waves = waves_for(TWO_LEVEL, xdut__xhva0__src=peak(2.4, 2e-6, 2e-6))
+    notes = stress.ranking_notes("lv_vmax_v", stress.rankings(TWO_LEVEL, waves)["lv_vmax_v"])
+    assert notes[0].startswith("note: lv_vmax_v rank 1: 2.4 V on xdut.xhva0.xm1")
+    assert "above 1.98 V" in notes[0]
+    assert all(" = " not in note for note in notes)
+
+
+def test_gate_steps_at_the_highest_electrode():
+    electrode = np.interp(TIME, [0, 4e-6, 8e-6, 10e-6], [0, 7.5, 6.0, 6.0])
+    waves = {"time": TIME, "e": electrode, "g4": 0.8 * electrode + 1.0,
+             "g3": 0.5 * electrode + 1.0, "g2": 0.2 * electrode + 1.0, "von": np.full_like(TIME, 1.0)}
+    steps, level, moment = stress.gate_steps(waves, "e", ["g4", "g3", "g2", "von"], 0.0)
+    assert steps == pytest.approx([2.25, 2.25, 1.5])
+    assert level == pytest.approx(7.5)
+    assert moment == pytest.approx(4e-6)
+
+
+def test_gate_steps_need_every_node():
+    waves = {"time": TIME, "e": np.zeros_like(TIME), "g4": np.zeros_like(TIME)}
+    with pytest.raises(StressError, match="g3"):
+        stress.gate_steps(waves, "e", ["g4", "g3"], 0.0)
+
+
+def test_cosim_file_is_linked(tmp_path):
+    (tmp_path / "build").mkdir()
+    (tmp_path / "build" / "Logic.vvp").write_text("image")
+    run = tmp_path / "run"
+    run.mkdir()
+    text = '.model rtl d_cosim (simulation="ivlng" sim_args=["$ROOT/build/Logic.vvp"])'
+    linked = stress.link_cosim(text, tmp_path, run)
+    assert 'sim_args=["./cosim0"]' in linked
+    assert (run / "cosim0").resolve() == (tmp_path / "build" / "Logic.vvp").resolve()
+
+
+def test_corner_parameters_leave_the_body():
+    header = "* corner\n.temp 70\n.param vdd=1.89\n.param vstim=7.0\n"
+    names = stress.header_parameters(header)
+    assert names == {"vdd", "vstim"}
+    body = ".param vdd=1.8 vstim=6.0\n.param code=31 trstn={2*tck} vdd2=1\nr1 a b 1k"
+    kept = stress.without_parameters(body, names)
+    assert kept.splitlines() == [".param code=31 trstn={2*tck} vdd2=1", "r1 a b 1k"]
+
+
+def test_missing_cosim_file_fails(tmp_path):
+    text = '.model rtl d_cosim (simulation="ivlng" sim_args=["$ROOT/build/none.vvp"])'
+    with pytest.raises(StressError, match="not built"):
+        stress.link_cosim(text, tmp_path, tmp_path)
+
+
 def test_cell_internals_are_not_saved_or_judged():
     assert not any("xinv." in node for node in nodes_of(TWO_LEVEL))
     assert "xdut.xhva0.inv_out" in nodes_of(TWO_LEVEL)
@@ -331,7 +396,7 @@ def test_command_notes(tiny_run):
 def test_command_run_deck(tiny_run):
     folder, _ = tiny_run
     deck = (folder / "run" / "stress_run.sp").read_text()
-    assert f'.include "{folder / "spice" / "stress_tiny_top.spice"}"' in deck
+    assert ".subckt tiny_top g hg hv vdd" in deck.lower()
     assert "v(xdut.dint)" in deck and "v(xdut.y)" in deck and "v(bot)" in deck
     assert "xinv." not in deck
     assert (folder / "run" / "stress.raw").is_file()

@@ -34,6 +34,9 @@ RUN_DECK     = "stress_run.sp"
 RAW_FILE     = "stress.raw"
 LOG_FILE     = "stress.log"
 LOG_FAILURES = ("Error", "error:", "Timestep too small", "simulation(s) aborted")
+LIMITS       = {"lv_vmax_v": 1.98, "hv_vgs_max_v": 5.5, "hv_vds_max_v": 10.5}
+RANKED       = 5
+COSIM_PATH   = re.compile(r'(sim_args\s*=\s*\[\s*")\$(?:ROOT\b|\{ROOT\})([^"]*)"')
 
 
 class StressError(ValueError):
@@ -147,6 +150,7 @@ class Worst:
     model: str
     pair: tuple
     time: float
+    nets: tuple = ()
 
 
 def parse_deck(text):
@@ -291,14 +295,43 @@ class Voltages:
         return self.spans[key]
 
 
+def worst_of(part, pairs, voltages):
+    worst = None
+    for pair in pairs:
+        value, time = voltages.span(part.nets[pair[0]], part.nets[pair[1]])
+        if worst is None or value > worst.value:
+            worst = Worst(value, part.path, part.model, pair, time)
+    return worst
+
+
 def worst_over(parts, pairs_of, voltages):
     worst = None
     for part in parts:
-        for pair in pairs_of(part):
-            value, time = voltages.span(part.nets[pair[0]], part.nets[pair[1]])
-            if worst is None or value > worst.value:
-                worst = Worst(value, part.path, part.model, pair, time)
+        candidate = worst_of(part, pairs_of(part), voltages)
+        if candidate and (worst is None or candidate.value > worst.value):
+            worst = candidate
     return worst
+
+
+def time_above(voltages, worst, limit):
+    """Seconds for which the worst pair of a device spans more than limit."""
+    first, second = worst.nets
+    difference = np.abs(voltages[first] - voltages[second])
+    widths = np.diff(voltages.time)
+    over = (difference[1:] > limit) | (difference[:-1] > limit)
+    return float(np.sum(widths[over]))
+
+
+def ranking(parts, pairs_of, voltages, limit, count=RANKED):
+    """The count worst devices, each with its worst pair and its time above limit."""
+    worst = []
+    for part in parts:
+        candidate = worst_of(part, pairs_of(part), voltages)
+        if candidate:
+            candidate.nets = tuple(part.nets[name] for name in candidate.pair)
+            worst.append(candidate)
+    worst.sort(key=lambda entry: entry.value, reverse=True)
+    return [(entry, time_above(voltages, entry, limit)) for entry in worst[:count]]
 
 
 def scan(text, waves):
@@ -322,6 +355,46 @@ def scan(text, waves):
         "hv_vgs_max_v": worst_over(high, lambda device: [("g", "s")], voltages),
         "hv_vds_max_v": worst_over(high, lambda device: [("d", "s")], voltages),
     }
+
+
+def rankings(text, waves):
+    """The few worst devices of each figure, with their time above its limit."""
+    devices, cells = flatten(parse_deck(text))
+    voltages = Voltages(waves)
+    low = [device for device in devices if device.voltage_class == "lv"]
+    high = [device for device in devices if device.voltage_class == "hv"]
+    every_pin = lambda part: combinations(part.nets, 2)
+    lv = ranking(low, lambda device: combinations(TERMINALS, 2), voltages, LIMITS["lv_vmax_v"])
+    lv += ranking(cells, every_pin, voltages, LIMITS["lv_vmax_v"])
+    lv.sort(key=lambda entry: entry[0].value, reverse=True)
+    return {
+        "lv_vmax_v": lv[:RANKED],
+        "hv_vgs_max_v": ranking(high, lambda device: [("g", "s")], voltages,
+                                LIMITS["hv_vgs_max_v"]),
+        "hv_vds_max_v": ranking(high, lambda device: [("d", "s")], voltages,
+                                LIMITS["hv_vds_max_v"]),
+    }
+
+
+def ranking_notes(name, entries):
+    notes = []
+    for rank, (worst, seconds) in enumerate(entries, start=1):
+        pair = "-".join(worst.pair)
+        notes.append(f"note: {name} rank {rank}: {worst.value:.4g} V on {worst.device} "
+                     f"({worst.model}) {pair} at {worst.time * 1e6:.4g} us, "
+                     f"{seconds * 1e9:.4g} ns above {LIMITS[name]:g} V")
+    return notes
+
+
+def gate_steps(waves, electrode, gates, reference_time):
+    """Steps between successive divider nodes when the electrode is highest."""
+    time, values = after(waves, [electrode], reference_time)[node_name(electrode)]
+    moment = time[int(np.argmax(values))]
+    voltages = Voltages(waves)
+    levels = [float(np.interp(moment, voltages.time, voltages[node_name(gate)]))
+              for gate in gates]
+    steps = [upper - lower for upper, lower in zip(levels, levels[1:])]
+    return steps, float(np.max(values)), float(moment)
 
 
 def after(waves, nodes, reference_time):
@@ -458,6 +531,57 @@ def save_lines(nodes, width=8):
             for index in range(0, len(names), width)]
 
 
+def header_parameters(header_text):
+    """Names that the corner's header sets with .param."""
+    names = set()
+    for line in logical_lines(header_text):
+        if line.split()[0].lower() == ".param":
+            names.update(name.lower() for name in re.findall(r"(\w+)\s*=", line))
+    return names
+
+
+def without_parameters(text, names):
+    """The text with the body's own defaults for the header's parameters removed.
+
+    The last .param of a name wins in ngspice, so a default left in the body
+    would override the corner.
+    """
+    result = []
+    for line in text.splitlines():
+        words = line.split()
+        if not words or words[0].lower() != ".param":
+            result.append(line)
+            continue
+        kept = [item for item in re.findall(r"(\w+\s*=\s*(?:\{[^}]*\}|'[^']*'|\S+))",
+                                                line[len(words[0]):])
+                if item.split("=")[0].strip().lower() not in names]
+        if kept:
+            result.append(".param " + " ".join(kept))
+    return "\n".join(result)
+
+
+def link_cosim(text, root, folder):
+    """Co-simulation files named from $ROOT, linked into the run folder.
+
+    ngspice lowers the case of a path in sim_args, so the link has a short
+    lower-case name.
+    """
+    count = 0
+
+    def link(match):
+        nonlocal count
+        target = resolve(match.group(2).lstrip("/"), root)
+        if not target.is_file():
+            raise StressError(f"{target}: co-simulation file not built")
+        place = Path(folder) / f"cosim{count}"
+        count += 1
+        place.unlink(missing_ok=True)
+        place.symlink_to(target)
+        return f'{match.group(1)}./{place.name}"'
+
+    return COSIM_PATH.sub(link, text)
+
+
 def run_deck(header, netlist, body, nodes):
     lines = ["yelbridge device stress run",
              f'.include "{header}"',
@@ -517,19 +641,25 @@ def stress(arguments):
         expand("\n".join(body), root, root)
     deck = parse_deck(text)
     devices, cells = flatten(deck)
-    watched = {node_name(node) for node in arguments.von + arguments.bot}
+    probes = arguments.von + arguments.bot + arguments.gate
+    watched = {node_name(node) for node in probes + [arguments.electrode or "0"]}
     nodes = {net for part in devices + cells for net in part.nets.values()}
     nodes = sorted((nodes | watched) - {"0"})
 
     # simulation
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / RUN_DECK).write_text(run_deck(header, netlist, body, nodes))
+    run_body = expand("\n".join(body), root, root)
+    run_body = without_parameters(run_body, header_parameters(read_text(header)))
+    run_body = link_cosim(run_body, root, folder).splitlines()
+    (folder / RUN_DECK).write_text(run_deck(header, netlist, run_body, nodes))
     waves = simulate(folder)
 
     # figures and notes
     worst = scan(text, waves)
     figures = {name: worst[name].value for name in ("lv_vmax_v", "hv_vgs_max_v", "hv_vds_max_v")}
     notes = [worst_note(name, worst[name]) for name in figures]
+    for name, entries in rankings(text, waves).items():
+        notes += ranking_notes(name, entries)
     notes += [f"note: subcircuit {name} is defined twice, the first definition is used"
               for name in sorted(deck.redefined)]
     if cells:
@@ -543,6 +673,15 @@ def stress(arguments):
         value, node, time = highest(waves, arguments.bot, arguments.ref_time)
         figures["bot_max_v"] = value
         notes.append(f"note: bot_max_v on {node} at {time * 1e6:.4g} us")
+    if arguments.gate:
+        if not arguments.electrode:
+            raise StressError("--gate needs --electrode")
+        steps, level, moment = gate_steps(waves, arguments.electrode, arguments.gate,
+                                          arguments.ref_time)
+        for index, step in enumerate(steps, start=1):
+            figures[f"gate_step_{index}_v"] = step
+        notes.append(f"note: gate steps from the top at {moment * 1e6:.4g} us, "
+                     f"electrode at {level:.4g} V")
     emit(figures, notes)
 
 
@@ -552,6 +691,8 @@ def main(argv=None):
     command.add_argument("--von", action="append", default=[])
     command.add_argument("--bot", action="append", default=[])
     command.add_argument("--ref-time", type=spice_number, required=True)
+    command.add_argument("--electrode")
+    command.add_argument("--gate", action="append", default=[])
     return run_command(stress, command.parse_args(argv), "yelbridge.stress")
 
 
