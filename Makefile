@@ -34,6 +34,25 @@ test-logic:
 	$(PYTHON) -m pytest -q tests/test_ctrl.py
 
 # ------------------------------------------------------------------------------
+# Adapter layout
+# ------------------------------------------------------------------------------
+
+GDS        := build/gds
+PYTHON_EXE ?= python3
+
+.PHONY: layout
+all: layout
+
+layout: $(GDS)/yb_hva.gds
+
+$(GDS)/yb_hva.gds: layout/hva.py
+	$(PYTHON) layout/hva.py $@
+
+# The committed picture of the layout is made by this rule
+doc/hva_layout.png: $(GDS)/yb_hva.gds layout/plot_hva.py
+	$(PYTHON_EXE) layout/plot_hva.py $< $@
+
+# ------------------------------------------------------------------------------
 # Sizing tables
 # ------------------------------------------------------------------------------
 
@@ -59,6 +78,7 @@ pytest: logic
 	$(PYTHON) -m pytest -q
 
 signoff: all
+	signoff run signoff/hva.toml
 	signoff run signoff/yelbridge.toml
 
 pulse: logic

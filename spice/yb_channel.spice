@@ -31,8 +31,8 @@ xcmp   VDD VSS CLKB CEN CSEL CSEL_N IBUS VDO TEST VTRIM DROP yb_cmp
 xclamp VSTIM VSTIM_LO VDD VSS IREF RDIV_N RG yb_clamp
 * The bleed of a stack runs while its own anode is on, the only time its
 * electrode rises while the stack blocks.
-xhva0  E0 IBUS VDD VSS RG GD0 SD0 AD0 IREF yb_hva
-xhva1  E1 IBUS VDD VSS RG GD1 SD1 AD1 IREF yb_hva
+xhva0  E0 IBUS VDD VSS VSTIM RG GD0 SD0 AD0 IREF yb_hva
+xhva1  E1 IBUS VDD VSS VSTIM RG GD1 SD1 AD1 IREF yb_hva
 xano0  E0 VSTIM VSTIM_LO VSS AD0 AD0_N F0 IREF yb_anode
 xano1  E1 VSTIM VSTIM_LO VSS AD1 AD1_N F1 IREF yb_anode
 
