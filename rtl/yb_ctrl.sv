@@ -71,8 +71,7 @@ module yb_ctrl (
   localparam int BLANK_ACTIVE  = 20;   // decisions ignored after an active phase starts
   localparam int BLANK_PASSIVE = 7;    // decisions ignored after a passive phase starts
   localparam int FAST_SLEW     = 14;   // clocks of fast anode slew at a phase start
-  localparam int HANDOVER_FAST = 6;    // clocks of fast anode pull at a handover start
-  localparam int HANDOVER      = 20;   // clocks the ground path overlaps the anode
+  localparam int HANDOVER      = 8;    // clocks the ground path overlaps the anode
   localparam int AGE_MAX       = 255;
 
   // ------------------------------------------------------------------------------
@@ -108,7 +107,8 @@ module yb_ctrl (
   wire       drop_pair = drop_sample && drop_last && age >= blank + 8'd1;
 
   // The age counter restarts when a passive phase latches its dropout, so it
-  // times the handover instead. F is only driven there for the first clocks.
+  // times the handover instead. F is never driven in passive phases, and
+  // yb_nonov lowers the ground gate slowly when G falls with the anode on.
   wire handover_start = passive && !dropout && drop_pair;
 
   wire [7:0] rest_age_next = !rest_next ? 8'd0 :
@@ -155,7 +155,6 @@ module yb_ctrl (
   wire bias     = phase || state == ARM || state == GAP;
   wire released = dropout && age >= 8'(HANDOVER);
   wire fast     = age < 8'(FAST_SLEW);
-  wire pull     = dropout && age < 8'(HANDOVER_FAST);
   wire grounded = rest_like || state == ARM || trim;
 
   assign G0 = grounded || state == HOLD_E0 || (state == PH_B_PASSIVE && !released);
@@ -164,8 +163,8 @@ module yb_ctrl (
   assign S1 = state == PH_B || state == PH_B_PASSIVE;
   assign A0 = state == PH_B || (state == PH_B_PASSIVE && dropout);
   assign A1 = state == PH_A || (state == PH_A_PASSIVE && dropout);
-  assign F0 = (state == PH_B && fast) || (state == PH_B_PASSIVE && pull);
-  assign F1 = (state == PH_A && fast) || (state == PH_A_PASSIVE && pull);
+  assign F0 = state == PH_B && fast;
+  assign F1 = state == PH_A && fast;
 
   assign RDIV = rdiv_q;
 

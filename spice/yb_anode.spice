@@ -15,25 +15,39 @@ xnlb   YB ON_N VSS VSS    sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16
 
 * Gate drive
 * Turn-off is strong. Turn-on is a current into the Miller capacitor, so the
-* electrode rises at about 1.2 V/us in a handover and 17 V/us with FAST. The
-* slow rate keeps the cathode's 2.6 pF node current under 1.5% of 248 uA.
+* electrode rises at 1.1 to 2.0 V/us in a handover and much faster with FAST.
+* The slow rate keeps the cathode's node current under 1.5% of 248 uA.
 xpu    AG LB VSTIM VSTIM  sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xcag   YG VSTIM_LO AG VSTIM sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsw    YG ON ZG VSS       sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xslow  ZG VBN VSS VSS     sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xslow  ZG VBN VSS VSS     sky130_fd_pr__nfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xfsw   ZG FAST ZF VSS     sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xfast  ZF VBN VSS VSS     sky130_fd_pr__nfet_01v8 w=2 l=16 m=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xcm    E AG               sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 
 * Hold-off without VDD
-* With VDD absent both latch inputs are low, so this weak pull-up decides the
-* state and keeps the anode off until the logic takes over.
-xwk1   AG VSTIM_LO W1 VSTIM sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xwk2   W1 VSTIM_LO W2 VSTIM sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xwk3   W2 VSTIM_LO W3 VSTIM sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xwk4   W3 VSTIM_LO W4 VSTIM sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xwk5   W4 VSTIM_LO W5 VSTIM sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xwk6   W5 VSTIM_LO VSTIM VSTIM sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* B sits two nfet thresholds above VSS, and Q is the NOR of ON and ON_N supplied
+* from B. With VDD absent both inputs are low, Q rises to B, XQ pulls H two
+* pfet diodes under VSTIM and XHO holds AG at VSTIM against the Miller
+* capacitor, while XQL sets the latch to anode-off. With VDD up one input is
+* always high, so Q is 0 and XHU returns H to VSTIM. XCH holds H low while
+* VSTIM ramps, before B is up. (gmid nfet_g5v0d10v5 tt L=4 vgs=1.5: 5.9 uA/um)
+xbp1   B1 B1 VSTIM VSTIM  sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xbp2   B2 B2 B1 B1        sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xbp3   B B B2 B2          sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xbn2   B B BN VSS         sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbn1   BN BN VSS VSS      sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xqp1   QM ON B B          sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xqp2   Q ON_N QM QM       sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xqn1   Q ON VSS VSS       sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xqn2   Q ON_N VSS VSS     sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xq     H Q VSS VSS        sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xhd1   HD HD VSTIM VSTIM  sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xhd2   H H HD HD          sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xhu    H VSTIM_LO VSTIM VSTIM sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xch    H VSS              sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xho    AG H VSTIM VSTIM   sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xql    YB Q VSS VSS       sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * Anode switch
 * 80 um keeps the drop under 0.15 V at 504 uA with only VSTIM - VSTIM_LO - |Vtp|

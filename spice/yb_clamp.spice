@@ -15,10 +15,12 @@ xdec   VSTIM VSTIM_LO     sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 xcas   CS VDD VSTIM_LO VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsnk   CS VBN VSS VSS     sky130_fd_pr__nfet_01v8 w=2 l=16 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* Leak without VDD
-* Holds VSTIM_LO a few volts under VSTIM while the sink is off, so the anode
-* hold-off pull-ups still conduct.
-xlk    VSTIM_LO VSTIM_LO VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* Leak
+* Three diodes, not one, so the leak stays near 0.2 uA at VSTIM 7 V. It only
+* defines VSTIM_LO when neither the sink nor XLQ conducts (VDD up, no IREF).
+xlk3   VSTIM_LO VSTIM_LO K2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xlk2   K2 K2 K1 VSS         sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xlk1   K1 K1 VSS VSS        sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * Reset gate
 * The high level sits two diodes under VSTIM, which keeps the reset switches
@@ -27,4 +29,18 @@ xmr    R1 P1 VSTIM VSTIM  sky130_fd_pr__pfet_g5v0d10v5 w=1.25 l=1 ad=0.36 as=0.3
 xdr1   R2 R2 R1 R1        sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdr2   RG RG R2 R2        sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xrpd   RG RDIV_N VSS VSS  sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* Hold-down without VDD
+* B sits two nfet thresholds above VSS. XRQ and XLQ have their sources on VDD,
+* so they conduct only while VDD is absent. XRQ holds RG low, because RDIV_N
+* is then 0 and V_ON is not up. XLQ holds VSTIM_LO about 3.5 V under VSTIM,
+* which keeps the level-shifter cascodes biased and stops the decoupling
+* capacitor from lifting VSTIM_LO past 5.5 V of gate voltage in a fast ramp.
+xbp1   B1 B1 VSTIM VSTIM  sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xbp2   B2 B2 B1 B1        sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xbp3   B B B2 B2          sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xbn2   B B BN VSS         sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbn1   BN BN VSS VSS      sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrq    RG B VDD VSS       sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xlq    VSTIM_LO B VDD VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 .ends yb_clamp

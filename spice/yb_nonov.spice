@@ -20,8 +20,22 @@ xnapg0   g0nd   G0     VDD    VDD  sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as
 xnbpg0   g0nd   g0d2   VDD    VDD  sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnang0   g0nd   G0     g0nx   VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnbng0   g0nx   g0d2   VSS    VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xopg0    GD0    g0nd   VDD    VDD  sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xong0    GD0    g0nd   VSS    VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xopg0    GD0    g0nd   VDD    VDD  sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xong0    GD0    g0pd   VSS    VSS  sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xiong0   g0on   g0nd   VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.42 ps=2.42
+xinng0   g0on   g0nd   VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xrpag0   g0pm   g0on   VDD    VDD  sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrpbg0   g0pd   AD0     g0pm   VDD  sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrnag0   g0pd   g0on   VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xrnbg0   g0pd   AD0     VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* G0 release in a handover
+* G0 falling while AD0 is on happens only in a passive handover. The strong
+* pull-down is then held off and XSLG0 discharges the 2.5 pF on GD0 in about
+* 1.5 us, so the ground device lets the electrode go without a step.
+* (gmid nfet_01v8 tt L=8 vgs=1.8: 15.7 uA/um, about 3 uA at W/L = 0.5/20)
+xslg0    GD0    g0nd   VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xcg0     GD0    VSS      sky130_fd_pr__cap_mim_m3_1 w=35.36 l=35.36
 
 * G1 to GD1
 xd1pg1   g1d1   G1     VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -33,8 +47,22 @@ xnapg1   g1nd   G1     VDD    VDD  sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as
 xnbpg1   g1nd   g1d2   VDD    VDD  sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnang1   g1nd   G1     g1nx   VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnbng1   g1nx   g1d2   VSS    VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xopg1    GD1    g1nd   VDD    VDD  sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xong1    GD1    g1nd   VSS    VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xopg1    GD1    g1nd   VDD    VDD  sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xong1    GD1    g1pd   VSS    VSS  sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xiong1   g1on   g1nd   VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.42 ps=2.42
+xinng1   g1on   g1nd   VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xrpag1   g1pm   g1on   VDD    VDD  sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrpbg1   g1pd   AD1     g1pm   VDD  sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrnag1   g1pd   g1on   VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xrnbg1   g1pd   AD1     VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* G1 release in a handover
+* G1 falling while AD1 is on happens only in a passive handover. The strong
+* pull-down is then held off and XSLG1 discharges the 2.5 pF on GD1 in about
+* 1.5 us, so the ground device lets the electrode go without a step.
+* (gmid nfet_01v8 tt L=8 vgs=1.8: 15.7 uA/um, about 3 uA at W/L = 0.5/20)
+xslg1    GD1    g1nd   VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xcg1     GD1    VSS      sky130_fd_pr__cap_mim_m3_1 w=35.36 l=35.36
 
 * S0 to SD0
 xd1ps0   s0d1   S0     VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42

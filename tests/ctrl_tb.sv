@@ -27,8 +27,7 @@ module ctrl_tb;
   localparam int DWELL         = 136;
   localparam int BLANK_PASSIVE = 7;
   localparam int FAST          = 14;
-  localparam int PULL          = 6;
-  localparam int OVERLAP       = 20;
+  localparam int OVERLAP       = 8;
 
   localparam logic [5:0] CODE_LO = 6'b100110;
   localparam logic [5:0] CODE_HI = 6'b011001;
@@ -499,11 +498,9 @@ module ctrl_tb;
         expected.dropout = 1'b1;
         if (state_code == PH_A_PASSIVE) begin
           expected.a1 = 1'b1;
-          expected.f1 = k < latch_clock + PULL;
           expected.g1 = k < latch_clock + OVERLAP;
         end else begin
           expected.a0 = 1'b1;
-          expected.f0 = k < latch_clock + PULL;
           expected.g0 = k < latch_clock + OVERLAP;
         end
       end
