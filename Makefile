@@ -43,10 +43,16 @@ PYTHON_EXE ?= python3
 .PHONY: layout
 all: layout
 
-layout: $(GDS)/yb_hva.gds
+layout: $(GDS)/yb_hva.gds build/extracted/yb_hva_merged.spice
 
 $(GDS)/yb_hva.gds: layout/hva.py
 	$(PYTHON) layout/hva.py $@
+
+# The whole-channel benches simulate Magic's extraction with each device's
+# parallel fingers joined, which halves the adapter's device count.
+build/extracted/yb_hva_merged.spice: $(GDS)/yb_hva.gds spice/yb_hva.spice layout/merge_fingers.py
+	signoff extract signoff/hva.toml yb_hva
+	$(PYTHON) layout/merge_fingers.py build/extracted/yb_hva.spice $@
 
 # The committed picture of the layout is made by this rule
 doc/hva_layout.png: $(GDS)/yb_hva.gds layout/plot_hva.py
@@ -71,7 +77,7 @@ $(TABLES)/.done: $(wildcard sizing/*.py)
 # Tests and sign-off
 # ------------------------------------------------------------------------------
 
-.PHONY: pytest signoff pulse check
+.PHONY: pytest signoff pulse check crossings
 test: pytest
 
 pytest: logic
@@ -83,6 +89,11 @@ signoff: all
 
 pulse: logic
 	signoff sim signoff/yelbridge.toml pulse_hi --corner tt
+
+# Block testbenches at the crossings of the supply and process ranges, outside CI
+crossings: all
+	signoff sim benches/crossings.toml dnl booster trim hva hv_holdoff hv_handover hv_nonov \
+	    --samples 0 --out build/crossings
 
 check: all pytest signoff
 	@echo "Open items (signoff/pending):"

@@ -14,7 +14,7 @@ stress: device stress from VDD absent through an aborted and a low-code pulse at
 * can correct.
 vvstim vstim 0 {vstim}
 vvdd   vdd   0 pwl(0 0 20u 0 21u {vdd})
-.ic v(xdut.xano0.ag)=0 v(xdut.xano0.la)=0 v(xdut.xano1.ag)=0 v(xdut.xano1.la)=0
+.ic v(xdut.xano0.la)={vstim-3} v(xdut.xano0.lb)={vstim} v(xdut.xano1.la)={vstim-3} v(xdut.xano1.lb)={vstim}
 
 * State sequence
 * Falling edge k of CLK is at tclk0 + 36.873 ns + k x 73.746 ns. RESET at

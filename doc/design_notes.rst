@@ -165,3 +165,47 @@ The search at tt settled on trim code 11 (4.75% low) although code 16 is within
 switches that isolate it from IBUS, and its kickback flowing through them adds
 an offset of the order of 40 mV. TEST and VTRIM need no isolation, so short
 switches on that side are the next attempt.
+
+3. Failures of the second round
+===============================
+
+Each failure below was met while the first channel was repaired. Runs named
+``signoff sim`` used the schematic of every block unless they say that the
+adapter was extracted.
+
+3.1 Logic upset by the testbench clock edges
+--------------------------------------------
+
+The first channel simulated the mapped logic as the kit's transistors, without
+a clock tree, and its flops raced at the 2 ns CLK edges of the testbenches (the
+review of the first landing traced the ff_hot PH_A outages to it). The logic is
+now co-simulated from rtl/yb_ctrl.sv through d_cosim and Icarus. Every input
+passes a kit buf_1 and every output leaves through a kit buf_1 or inv_1, and a
+kit clkbuf_4 inside yb_channel drives the comparator and the logic. With the
+first-cut analog blocks and the old logic, pulse_hi at tt gave 246.65 uA in
+PH_A and 280.0 uA in PH_B_PASSIVE (charge mismatch 14.0%), because the clean
+logic now released the ground 0.3 us after the anode turned on and the anode
+electrode floated (the handover fault described below). The transistor logic
+and its SPICE writer were removed.
+
+3.2 Whole-channel run time
+--------------------------
+
+pulse_hi at tt with the co-simulated logic cost 1,290 s of CPU (59.5 us) and
+1,290 s again for the 66.8 us testbench with the 10 us restore dwell, with
+ngspice's default tolerances. A 4 us window of REST showed 23 timepoints a CLK
+cycle, set by the breakpoints of the clock source, and 7.2 Newton iterations a
+timepoint. With ``reltol=2e-3 vntol=1e-5`` the same pulse_hi run cost 770 s,
+and its figures moved by less than the limits can resolve: amp_error_pct 0.5435
+against 0.5439, charge_mismatch_pct 0.7786 against 0.7650, settle_us 15.677 in
+both and overhead_ua 32.44 against 32.55 (schematic, first-cut analog blocks
+with the new logic). Every testbench now runs with these tolerances.
+
+3.3 Corner supply overridden in the stress command
+--------------------------------------------------
+
+The stress command placed its body deck after the corner's header, and the
+body's own ``.param vdd=1.8`` came last, so the stress runs of the first
+sign-off simulated VDD 1.8 V at every corner (the models and temperature were
+the corner's). The command now drops the body's defaults of every parameter
+that the header sets, and the compliance command does the same.

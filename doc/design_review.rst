@@ -86,9 +86,9 @@ first-cut channel, and the testbench or test that covers it. A row marked
      - Code 0 reached straight from GAP, by RST_N or by a mis-sampled code
        pulls a gate node low while its electrode is at 7 V.
      - destroys devices
-     - RST_N resets to REST, RESET restores the divider only after 28 clocks
-       of REST, STATE needs two equal samples, and every testbench starts with
-       REST and RESET.
+     - RST_N resets to REST, the divider is restored only after 136 clocks
+       (10 us) of REST or RESET (case P1), STATE needs two equal samples, and
+       every testbench starts with REST and RESET.
      - tests/test_ctrl.py (GAP to RESET), stress
    * - R10
      - VSTIM before VDD: both level-shifter inputs are low and the anode is
@@ -142,3 +142,177 @@ first-cut channel, and the testbench or test that covers it. A row marked
      - A g5v0d10v5 cascode gated by VDD shields the 1.8 V mirror. The trim
        command uses R_T of 14.3 kohm and 1.79 kohm.
      - stress, trim
+
+2. Findings on the first channel
+================================
+
+The first channel (schematic, logic as the kit's transistors) was read block by
+block and rerun with inner nodes saved. Each row below names the failing case,
+its severity, the fix as built and the run that covers it. Figures of the
+covering runs are in the README and, where a row is still unmet, in
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 26 10 35 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix as built
+     - Covered by
+   * - R17
+     - The mapped logic's flops upset at the 2 ns CLK edges of the
+       testbenches (no clock buffer, transitions over the cells' limit), so
+       PH_A lost whole clocks of current at ff_hot.
+     - blocks every whole-channel row
+     - yb_ctrl is co-simulated from its RTL through d_cosim behind kit
+       buffers, and a kit clkbuf_4 in yb_channel drives the comparator and
+       the logic. The README states the CLK edge the channel is signed for.
+       The logic's own timing goes to the OpenROAD flow.
+     - pulse_hi main_function at every corner
+   * - R18
+     - The transistor logic was 80% of a whole-channel transient, and the
+       sign-off took 73 minutes on 8 cores.
+     - CI cannot land on 2 cores
+     - Co-simulation, relaxed reltol and vntol checked against the default
+       tolerances, and xtrtol=3 checked against trtol=1 on pulse_hi. Each
+       testbench's CPU time is recorded in the README.
+     - CI wall time and the README's CPU table
+   * - R19
+     - The ground was released 0.3 us after the anode switch, before the
+       pfet conducted, so the anode electrode floated below ground and the
+       load discharged through both stacks.
+     - blocks charge_balance_hi
+     - The ground is held for 8 clocks after A, and yb_nonov lowers the
+       ground gate over about 1.5 us whenever G falls with the anode on, so
+       the ground lets go only as the pfet takes the current. F is never
+       driven in a passive phase.
+     - pulse_hi charge and settling, hv_handover block testbench
+   * - R20
+     - Closing the bit switches lifted the off units' drains and kicked
+       VB_HI, so the cascode carried 342 uA for 0.8 us at CODE 31.
+     - blocks settle_lo, settle_hi
+     - See the DAC entry of the design notes.
+     - pulse_lo and pulse_hi settle_us, dac_step block testbench
+   * - R21
+     - GAP leaves the pair floating, and the ground switch of the passive
+       phase and of HOLD pulls the node charge of the other electrode through
+       the load.
+     - charge_balance_hi at risk
+     - The ground device is current-limited to about 1 mA (0.90 to 1.16 mA
+       over the corners). The charge is counted in charge_mismatch_pct.
+     - pulse_hi charge_mismatch_pct at every corner
+   * - R22
+     - With VDD absent the anode's Miller capacitor held AG near the
+       electrode as VSTIM rose, both anodes conducted, and RG rose to about
+       6 V because RDIV_N was 0.
+     - destroys devices
+     - An active hold-off, biased from VSTIM, holds AG at VSTIM, sets each
+       level shifter to anode-off and holds RG and VSTIM_LO low while VDD is
+       absent.
+     - hv_holdoff block testbench, stress
+   * - R23
+     - The stress testbench started with VSTIM at 0, so its anode-on start
+       tested nothing, and VDD was absent for about 1 us only.
+     - stress coverage
+     - VSTIM stands at 7 V for 20 us with VDD absent, CLK stopped and each
+       latch started anode-on. The scan prints the five worst devices of each
+       figure with their time above the limit, and the run uses gear.
+     - stress at every corner
+   * - R24
+     - The blocking stack's bottom device held 2.14 V, because the equal
+       divider put the top gate at 0.80 of E.
+     - blocks stress_lv
+     - Units of 0.125 pF in the ratio 10:14:15:16 from the electrode down,
+       set on the extracted layout. The stress run prints the three gate
+       steps.
+     - stress gate_step figures, hva_stress_lv
+   * - R25
+     - V_DO sat at the IBUS ceiling at ss_cold, so DROPOUT could latch at the
+       first decision of a passive phase.
+     - charge_balance_hi at risk at ss_cold
+     - See the DAC entry of the design notes. M1 is now 240 um wide, which
+       raised the ceiling to 0.555 V at 504 uA at ss_cold.
+     - compliance, pulse_hi at ss_cold
+   * - R26
+     - The low-range trim missed at tt with 14.3 kohm on TEST against a stiff
+       VTRIM.
+     - trim_lo
+     - See the DAC entry of the design notes.
+     - trim
+   * - R27
+     - Switched-off trim legs floated, DROP pulsed at the rising CLK edge on
+       which the logic sampled it, and RDIV glitched at REST to ARM.
+     - stress artefacts and real risk
+     - DROP is taken on the falling edge of CLK, RDIV comes from a register,
+       and the trim legs are described in the DAC entry of the design notes.
+     - tests/test_ctrl.py (glitch at the rising edge), stress
+   * - R28
+     - Two instances of yb_bias shared a name, mirror legs made with m=
+       shared one mismatch draw, and the stack's deep n-well junctions were
+       not modelled.
+     - minor
+     - See the DAC entry of the design notes. The stack's deep n-wells are
+       tied to VSTIM in the layout. The kit's pw2dn card still stops the
+       operating point of a floating stack node even in reverse bias, and
+       Magic does not extract these diodes, so they stay out of the netlist
+       (listed in ``signoff/pending``).
+     - dnl, stress
+
+3. Cases from the second reading of the plan
+============================================
+
+A second reading of the plan and the specification gave six cases. Those that
+held for the design are listed below. Case P3 concerns the trim logic, which is
+not built yet, and its rule stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 26 10 35 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix as built
+     - Covered by
+   * - P1
+     - A 504 uA pulse aborted after PH_A leaves 4 V on 2.5 nF, and a RESET
+       2 us later returned the stack gates to V_ON with the electrode still
+       near 3 V.
+     - destroys devices
+     - The divider is restored only after 136 clocks (10 us) of REST or
+       RESET, which covers one phase of charge at the smallest ground current.
+     - stress (aborted pulse, then RESET)
+   * - P2
+     - Nothing restored the floating divider during a pulse train. The gate
+       nodes drift by up to 6.9 V/s at 70 C through the reset switches'
+       junctions, and the top device passes 1.98 V after 0.22 s.
+     - destroys devices in use
+     - REST restores the divider by itself after the same dwell, so a REST
+       of 10 us or more at least every 0.2 s keeps the stack safe. The README
+       states the interval.
+     - yb_hva leakage run at ff_hot, tests/test_ctrl.py
+   * - P4
+     - The stress run at CODE 63 never completed its handover, so the
+       electrode never passed VSTIM.
+     - stress coverage
+     - The stress run adds a pulse at CODE 10 whose handover ends with about
+       0.5 V left on the load.
+     - stress
+   * - P5
+     - DROPOUT was ignored for 0.5 us only, so a pulse within compliance
+       could latch it while the anode was still rising.
+     - false flag to the SoC
+     - Active phases ignore the first 1.5 us of decisions, passive phases
+       0.5 us. The compliance command fails if DROPOUT is set in a phase that
+       meets its current.
+     - compliance, tests/test_ctrl.py
+   * - P6
+     - The compliance testbench could pass with a low current and less than
+       5 V of swing.
+     - compliance could pass falsely
+     - The compliance command first picks the trim code whose full scale
+       lies nearest 504 uA, then sets the load to 5.0 V over that current,
+       and prints the swing.
+     - compliance at every corner

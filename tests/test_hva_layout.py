@@ -13,7 +13,6 @@ ROOT = Path(__file__).resolve().parents[1]
 SCHEMATIC = ROOT / "spice" / "yb_hva.spice"
 
 
-
 def load_layout():
     spec = importlib.util.spec_from_file_location("hva_layout", ROOT / "layout" / "hva.py")
     module = importlib.util.module_from_spec(spec)

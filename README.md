@@ -95,7 +95,7 @@ following table.
 
 | Code | State | E0 | E1 | DAC |
 |---|---|---|---|---|
-| 0 | RESET | grounded, divider restored after 2 us of REST | grounded, divider restored | off |
+| 0 | RESET | grounded | grounded | off |
 | 1 | REST | grounded | grounded | off |
 | 2 | ARM | grounded | grounded | biased |
 | 3 | GAP | floating | floating | biased |
@@ -109,19 +109,37 @@ following table.
 Every other code is decoded as REST. A pulse is REST, ARM for 2 us, the leading phase for 20 us, GAP
 for 10 us, the balancing phase for 20 us, HOLD of the last cathode for 3 us and REST.
 
-The SoC must keep CLK running while a phase is selected. A stopped CLK holds the last state, including
-an active phase, and the anode then charges the load without limit.
+The stack dividers are restored whenever REST or RESET has held for 136 clocks (10 us) since the last
+other state or since RST_N. By estimate, that dwell lets the current-limited ground paths (0.9 mA at
+the slow corner) bring any load charged by one 20 us phase at 504 uA below about 2.5 V, where the
+restore still keeps the top stack device under 1.98 V. The stress testbench aborts a 504 uA pulse and
+selects RESET 2 us later to show it with 2.5 nF. At 70 C in the fast corner the floating gate nodes of
+a blocking stack drift by up to 6.9 V/s through the reset switches' junctions, and the top device
+reaches 1.98 V after 0.22 s (yb_hva leakage run, schematic). A REST of at least 10 us must therefore
+come at least every 0.2 s, which a pulse train with such a REST between its pulses meets.
+
+DROPOUT is cleared on entering a phase and acted on after two consecutive comparator decisions. It
+is ignored for the first 1.5 us of an active phase, where the anode is still rising, and for the first
+0.5 us of a passive phase. The comparator decides on the rising edge of CLK and the logic takes its
+output on the falling edge.
+
+CLK is buffered inside the channel by a kit clock buffer, so the pin drives one gate. The channel is
+simulated with CLK edges of 2 ns (1.6 ns from 10 to 90%) through 100 ohm, and the logic's timing is
+signed with a 2 ns input transition. The SoC must keep CLK running while a phase is selected. A
+stopped CLK holds the last state, including an active phase, and the anode then charges the load
+without limit.
 
 ## 4. Files
 
 | Path | Contents |
 |---|---|
 | spice/ | one hand-written subcircuit a block, and the top cell yb_channel |
-| rtl/yb_ctrl.sv | state register, decoder, RESET dwell, DROPOUT filter and handover |
-| benches/ | ngspice testbenches |
-| yelbridge/ | measurement code (charge, settling, stress scan, DNL) and the trim search |
+| rtl/yb_ctrl.sv | state register, decoder, restore dwell, DROPOUT filter and handover |
+| layout/ | the gdstk script that draws yb_hva, and the script of its picture (doc/hva_layout.png) |
+| benches/ | ngspice testbenches, the d_cosim wrapper of the logic, and the crossing configuration |
+| yelbridge/ | measurement code (charge, settling, stress scan, DNL), the trim search and the compliance command |
 | sizing/ | gm/ID and delay tables built from ngspice sweeps into build/sizing |
-| scripts/ | Yosys script, the SPICE writer of the mapped logic, and the README plot |
+| scripts/ | Yosys script of the logic and the README plot |
 | tests/ | pytest tests, the logic testbench, test inputs (cases/) and planted faults (faults/) |
-| signoff/ | sign-off configuration, the locked limits and the pending list |
-| doc/ | design review table and design notes |
+| signoff/ | sign-off configurations, the locked limits and the pending list |
+| doc/ | design review table, design notes and plots |
