@@ -5,109 +5,167 @@
 + TL4 TL3 TL2 TL1 TL0 TH4 TH3 TH2 TH1 TH0
 
 * Reference
-* IREF of 5 uA into W/L = 10/16. Each 2/16 nfet on IREF copies about 0.87 uA,
-* and 32 um2 of gate at gm/ID 10.6 keeps every such copy within about 1%
-* (gmid nfet_01v8 tt L=8 id/W=5e-07, the nearest length in the table).
-xref    IREF   IREF   VSS    VSS  sky130_fd_pr__nfet_01v8 w=10 l=16 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* IREF of 5 uA into W/L = 10/16 behind 24 kohm of poly. Each 2/16 nfet on IRG
+* copies about 1 uA, and 32 um2 of gate at gm/ID 10.6 keeps every such copy
+* within about 1% (gmid nfet_01v8 tt L=8 id/W=5e-07, the nearest length in the
+* table). The drop across the resistor sets V_DO above V_REG.
+xrdo      IREF   IRG    VSS        sky130_fd_pr__res_high_po w=0.35 l=24
+xref      IRG    IRG    VSS    VSS  sky130_fd_pr__nfet_01v8 w=10 l=16 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * Pfet reference
-* 4/8 pfet diode at gm/ID 7.8 (gmid pfet_01v8 tt L=8 id/W=2.5e-07). Legs are
-* whole copies of it, so narrow-width effects cancel.
-xnpt    VPT    IREF   VSS    VSS  sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdpt    VPT    VPT    VDD    VDD  sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 4/8 pfet diode at gm/ID 7.8 (gmid pfet_01v8 tt L=8 id/W=2.5e-07). Base legs
+* are separate copies of it, so narrow-width effects cancel and each copy draws
+* its own mismatch.
+xnpt      VPT    IRG    VSS    VSS  sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdpt      VPT    VPT    VDD    VDD  sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * Booster reference
 * A diode of its own, so the booster tail's gate and drain swings at a phase
 * start never reach the trim reference that sets the unit currents.
-xnpb    VPB    IREF   VSS    VSS  sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdpb    VPB    VPB    VDD    VDD  sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnpb      VPB    IRG    VSS    VSS  sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdpb      VPB    VPB    VDD    VDD  sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * Control inverters
-xipenl  ENL_N  ENL    VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xinenl  ENL_N  ENL    VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xipenh  ENH_N  ENH    VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xinenh  ENH_N  ENH    VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xiptl4  TL4_N  TL4    VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xintl4  TL4_N  TL4    VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xiptl3  TL3_N  TL3    VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xintl3  TL3_N  TL3    VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xiptl2  TL2_N  TL2    VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xintl2  TL2_N  TL2    VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xiptl1  TL1_N  TL1    VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xintl1  TL1_N  TL1    VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xiptl0  TL0_N  TL0    VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xintl0  TL0_N  TL0    VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xipth4  TH4_N  TH4    VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xinth4  TH4_N  TH4    VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xipth3  TH3_N  TH3    VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xinth3  TH3_N  TH3    VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xipth2  TH2_N  TH2    VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xinth2  TH2_N  TH2    VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xipth1  TH1_N  TH1    VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xinth1  TH1_N  TH1    VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xipth0  TH0_N  TH0    VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xinth0  TH0_N  TH0    VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xipenl    ENL_N  ENL    VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xinenl    ENL_N  ENL    VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xipenh    ENH_N  ENH    VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xinenh    ENH_N  ENH    VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xiptl4    TL4_N  TL4    VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xintl4    TL4_N  TL4    VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xiptl3    TL3_N  TL3    VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xintl3    TL3_N  TL3    VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xiptl2    TL2_N  TL2    VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xintl2    TL2_N  TL2    VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xiptl1    TL1_N  TL1    VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xintl1    TL1_N  TL1    VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xiptl0    TL0_N  TL0    VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xintl0    TL0_N  TL0    VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xipth4    TH4_N  TH4    VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xinth4    TH4_N  TH4    VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xipth3    TH3_N  TH3    VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xinth3    TH3_N  TH3    VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xipth2    TH2_N  TH2    VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xinth2    TH2_N  TH2    VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xipth1    TH1_N  TH1    VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xinth1    TH1_N  TH1    VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xipth0    TH0_N  TH0    VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xinth0    TH0_N  TH0    VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
+* ------------------------------------------------------------------------------
 * Low-range unit bias
-* The base leg is 84% of full scale. Each trim unit is four 0.42/20 pfets in
-* series, about 22 nA or 1.1% of the 2 uA that two unit devices take at code 16.
-* Pfet switches pass the leg currents down to VB_LO without a threshold drop.
-xlb     LB     VPT    VDD    VDD  sky130_fd_pr__pfet_01v8 w=4 l=8 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xlbs    LB     ENL_N  VB_LO  VDD  sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xla0    LA0    VPT    VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xlb0    LC0    VPT    LA0    VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xlc0    LD0    VPT    LC0    VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xld0    LT0    VPT    LD0    VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xls0    LB     TL0_N  LT0    VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xla1    LA1    VPT    VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=20 m=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xlb1    LC1    VPT    LA1    VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=20 m=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xlc1    LD1    VPT    LC1    VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=20 m=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xld1    LT1    VPT    LD1    VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=20 m=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xls1    LB     TL1_N  LT1    VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xla2    LA2    VPT    VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=20 m=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xlb2    LC2    VPT    LA2    VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=20 m=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xlc2    LD2    VPT    LC2    VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=20 m=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xld2    LT2    VPT    LD2    VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=20 m=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xls2    LB     TL2_N  LT2    VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xla3    LA3    VPT    VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=20 m=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xlb3    LC3    VPT    LA3    VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=20 m=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xlc3    LD3    VPT    LC3    VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=20 m=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xld3    LT3    VPT    LD3    VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=20 m=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xls3    LB     TL3_N  LT3    VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xla4    LA4    VPT    VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=20 m=16 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xlb4    LC4    VPT    LA4    VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=20 m=16 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xlc4    LD4    VPT    LC4    VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=20 m=16 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xld4    LT4    VPT    LD4    VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=20 m=16 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xls4    LB     TL4_N  LT4    VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xld1    VB_LO  VB_LO  VSS    VSS  sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xld2    VB_LO  VB_LO  VSS    VSS  sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* ------------------------------------------------------------------------------
+* The base leg is 84% of full scale. A trim unit is four 0.42/20 pfets in series,
+* about 20 nA or 1% of the 2 uA that the two diodes take at code 16. The binary
+* trim weights are copies made with m, which share one mismatch draw. Their
+* matching is of no concern: a step is 1% of full scale and the search settles
+* on whatever the steps are, while separate copies tripled the simulation cost of
+* the cell. Every leg runs at all times: a deselected trim unit and a disabled
+* range are steered into VSS through a pfet, which holds the leg's drain about
+* one threshold up, near its working voltage. An opened leg would float its
+* stack and swing VPT when it closes again.
+xlb0      LB     VPT    VDD    VDD  sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xlb1      LB     VPT    VDD    VDD  sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xlbs      LB     ENL_N  VB_LO  VDD  sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xlbx      LB     ENL    VSS    VDD  sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
+xlt0a     LA0    VPT    VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xlt0b     LC0    VPT    LA0    VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xlt0c     LD0    VPT    LC0    VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xlt0d     LT0    VPT    LD0    VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xls0      LB     TL0_N  LT0    VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xlx0      VSS    TL0    LT0    VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+xlt1a     LA1    VPT    VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=20 m=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xlt1b     LC1    VPT    LA1    VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=20 m=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xlt1c     LD1    VPT    LC1    VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=20 m=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xlt1d     LT1    VPT    LD1    VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=20 m=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xls1      LB     TL1_N  LT1    VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xlx1      VSS    TL1    LT1    VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+xlt2a     LA2    VPT    VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=20 m=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xlt2b     LC2    VPT    LA2    VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=20 m=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xlt2c     LD2    VPT    LC2    VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=20 m=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xlt2d     LT2    VPT    LD2    VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=20 m=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xls2      LB     TL2_N  LT2    VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xlx2      VSS    TL2    LT2    VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+xlt3a     LA3    VPT    VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=20 m=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xlt3b     LC3    VPT    LA3    VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=20 m=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xlt3c     LD3    VPT    LC3    VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=20 m=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xlt3d     LT3    VPT    LD3    VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=20 m=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xls3      LB     TL3_N  LT3    VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xlx3      VSS    TL3    LT3    VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+xlt4a     LA4    VPT    VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=20 m=16 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xlt4b     LC4    VPT    LA4    VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=20 m=16 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xlt4c     LD4    VPT    LC4    VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=20 m=16 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xlt4d     LT4    VPT    LD4    VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=20 m=16 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xls4      LB     TL4_N  LT4    VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xlx4      VSS    TL4    LT4    VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* Low-range diodes
+* Two near copies of the 0.5/4 unit (gmid nfet_01v8 tt L=4 id/W=2e-06). W is
+* 0.49 um so that trim code 16 gives full scale at tt.
+xdlo0     VB_LO  VB_LO  VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.49 l=4 ad=0.142 as=0.142 pd=1.56 ps=1.56
+xdlo1     VB_LO  VB_LO  VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.49 l=4 ad=0.142 as=0.142 pd=1.56 ps=1.56
+
+* ------------------------------------------------------------------------------
 * High-range unit bias
-* The same base leg four times over, and trim units of one 0.42/20 pfet, about
-* 87 nA or 1.1% of the 8 uA that one unit device takes at code 16.
-xhb     HB     VPT    VDD    VDD  sky130_fd_pr__pfet_01v8 w=4 l=8 m=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xhbs    HB     ENH_N  VB_HI  VDD  sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xht0    HT0    VPT    VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xhs0    HB     TH0_N  HT0    VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xht1    HT1    VPT    VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=20 m=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xhs1    HB     TH1_N  HT1    VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xht2    HT2    VPT    VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=20 m=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xhs2    HB     TH2_N  HT2    VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xht3    HT3    VPT    VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=20 m=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xhs3    HB     TH3_N  HT3    VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xht4    HT4    VPT    VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=20 m=16 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xhs4    HB     TH4_N  HT4    VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xhd     VB_HI  VB_HI  VSS    VSS  sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* ------------------------------------------------------------------------------
+* The same base leg four times over into a diode of half a unit, so a unit takes
+* 8 uA from 4 uA of bias and the diode's small gate keeps VB_HI fast. A trim
+* unit is two 0.42/20 pfets in series, about 40 nA or 1% of the 4 uA that the
+* diode takes at code 16. The trim weights are copies made with m, as above.
+xhb0      HB     VPT    VDD    VDD  sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xhb1      HB     VPT    VDD    VDD  sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xhb2      HB     VPT    VDD    VDD  sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xhb3      HB     VPT    VDD    VDD  sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xhbs      HB     ENH_N  VB_HI  VDD  sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xhbx      HB     ENH    VSS    VDD  sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
+xht0a     HA0    VPT    VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xht0b     HT0    VPT    HA0    VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xhs0      HB     TH0_N  HT0    VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xhx0      VSS    TH0    HT0    VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+xht1a     HA1    VPT    VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=20 m=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xht1b     HT1    VPT    HA1    VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=20 m=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xhs1      HB     TH1_N  HT1    VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xhx1      VSS    TH1    HT1    VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+xht2a     HA2    VPT    VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=20 m=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xht2b     HT2    VPT    HA2    VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=20 m=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xhs2      HB     TH2_N  HT2    VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xhx2      VSS    TH2    HT2    VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+xht3a     HA3    VPT    VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=20 m=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xht3b     HT3    VPT    HA3    VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=20 m=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xhs3      HB     TH3_N  HT3    VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xhx3      VSS    TH3    HT3    VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+xht4a     HA4    VPT    VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=20 m=16 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xht4b     HT4    VPT    HA4    VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=20 m=16 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xhs4      HB     TH4_N  HT4    VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xhx4      VSS    TH4    HT4    VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* High-range diode
+* About half a 2/2 unit at 4 uA (gmid nfet_01v8 tt L=2 id/W=4e-06). W is
+* 1.05 um so that trim code 16 gives full scale at tt.
+xdhi      VB_HI  VB_HI  VSS    VSS  sky130_fd_pr__nfet_01v8 w=1.05 l=2 ad=0.304 as=0.304 pd=2.68 ps=2.68
+
+* ------------------------------------------------------------------------------
+* Headroom references
+* ------------------------------------------------------------------------------
 * V_REG
-* An lvt follower from IREF tracks the unit threshold, so V_REG stays near
+* An lvt follower from IRG tracks the unit threshold, so V_REG stays near
 * 0.30 V over corners, just above the unit Vdsat.
-xfreg   VDD    IREF   VREG   VSS  sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xsreg   VREG   IREF   VSS    VSS  sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xfreg     VDD    IRG    VREG   VSS  sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xsreg     VREG   IRG    VSS    VSS  sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * V_DO
-* A diode 0.2 V above V_REG, so a passive phase hands over before the cascode
-* runs out of drain voltage.
-xndo    VDO    VPT    VDD    VDD  sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xddo    VDO    VDO    VSS    VSS  sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* A copy of the V_REG follower driven from IREF, so V_DO sits 5 uA x 24 kohm,
+* about 0.12 V, above V_REG. That covers the cascode Vdsat and the output switch
+* at 504 uA and keeps V_DO under the IBUS ceiling at every corner.
+xfdo      VDD    IREF   VDO    VSS  sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xsdo      VDO    IRG    VSS    VSS  sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends yb_bias

@@ -5,8 +5,17 @@
 
 * Tail
 * Nine copies of the VPB diode give about 8 uA, which slews the cascode gate at
-* about 2 V/us, inside the 0.5 us budget at a phase start.
-xtail  TL  VPB  TS   VDD   sky130_fd_pr__pfet_01v8 w=4 l=8 m=9 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* about 2 V/us, inside the 0.5 us budget at a phase start. Each copy is its own
+* instance, so each draws its own mismatch.
+xtail0  TL  VPB  TS   VDD   sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xtail1  TL  VPB  TS   VDD   sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xtail2  TL  VPB  TS   VDD   sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xtail3  TL  VPB  TS   VDD   sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xtail4  TL  VPB  TS   VDD   sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xtail5  TL  VPB  TS   VDD   sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xtail6  TL  VPB  TS   VDD   sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xtail7  TL  VPB  TS   VDD   sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xtail8  TL  VPB  TS   VDD   sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xten   TS  BEN_N VDD VDD   sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Input pair and load
