@@ -31,16 +31,19 @@ xdr2   RG RG R2 R2        sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 p
 xrpd   RG RDIV_N VSS VSS  sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Hold-down without VDD
-* B sits two nfet thresholds above VSS. XRQ and XLQ have their sources on VDD,
-* so they conduct only while VDD is absent. XRQ holds RG low, because RDIV_N
-* is then 0 and V_ON is not up. XLQ holds VSTIM_LO about 3.5 V under VSTIM,
-* which keeps the level-shifter cascodes biased and stops the decoupling
-* capacitor from lifting VSTIM_LO past 5.5 V of gate voltage in a fast ramp.
+* B sits two nfet thresholds above VSS, and QV, an inverter of VDD supplied from
+* B, is high only while VDD is absent. XRQ then holds RG low, because RDIV_N is
+* 0 and V_ON is not up. XLQ holds VSTIM_LO about 3.5 V under VSTIM, which keeps
+* the level-shifter cascodes biased and stops the decoupling capacitor from
+* lifting VSTIM_LO past 5.5 V of gate voltage in a fast ramp. With their sources
+* on VDD instead, XRQ fed 14 uA from VDD into RG whenever RDIV_N held it low.
 xbp1   B1 B1 VSTIM VSTIM  sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xbp2   B2 B2 B1 B1        sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xbp3   B B B2 B2          sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xbn2   B B BN VSS         sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xbn1   BN BN VSS VSS      sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xrq    RG B VDD VSS       sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xlq    VSTIM_LO B VDD VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xqvp   QV VDD B B         sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xqvn   QV VDD VSS VSS     sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xrq    RG QV VSS VSS      sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xlq    VSTIM_LO QV VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 .ends yb_clamp
