@@ -92,7 +92,7 @@ pulse: logic
 
 # Block testbenches at the crossings of the supply and process ranges, outside CI
 crossings: all
-	signoff sim benches/crossings.toml dnl booster trim dac_headroom hva hv_holdoff hv_handover hv_nonov \
+	signoff sim benches/crossings.toml dnl booster trim dac_headroom hva hv_holdoff hv_handover hv_nonov hv_nonov_fast \
 	    --samples 0 --out build/crossings
 
 check: all pytest signoff

@@ -19,7 +19,7 @@ vibus  ibus 0 0.7
 vtest  test 0 0.6
 
 xbias  vddb 0 iref vpt vpb vb_lo vb_hi vreg vdo zero one
-+ one zero zero zero zero one zero zero zero zero yb_bias
++ one zero zero zero zero one zero zero zero zero vbn yb_bias
 xdac   ibus test 0 vb_lo vb_hi cg sum one zero
 + zero zero zero zero zero zero one one one one one one yb_dac
 xboost vddo 0 vpb vreg sum cg one zero yb_booster

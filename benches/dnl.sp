@@ -69,7 +69,7 @@ rth1   t0 th1 100
 rth0   t0 th0 100
 
 xbias  vdd 0 iref vpt vpb vb_lo vb_hi vreg vdo enl enh
-+ tl4 tl3 tl2 tl1 tl0 th4 th3 th2 th1 th0 yb_bias
++ tl4 tl3 tl2 tl1 tl0 th4 th3 th2 th1 th0 vbn yb_bias
 xdac   ibus test 0 vb_lo vb_hi cg sum oi ot
 + bl5 bl4 bl3 bl2 bl1 bl0 bh5 bh4 bh3 bh2 bh1 bh0 yb_dac
 xboost vdd 0 vpb vreg sum cg ben ben_n yb_booster

@@ -40,8 +40,8 @@ xnonov vdd 0 g0 g1 s0 s1 a0 a1 rdiv csel ben
 vse0r  ea0r e0r 0
 vse1r  ea1r e1r 0
 xclampr vstimr lor vdd 0 iref rdiv_n rgr yb_clamp
-xhva0r e0r ibusr vdd 0 rgr gd0 sd0 ad0 iref yb_hva
-xhva1r e1r ibusr vdd 0 rgr gd1 sd1 ad1 iref yb_hva
+xhva0r e0r ibusr vdd 0 vstimr rgr gd0 sd0 ad0 iref yb_hva
+xhva1r e1r ibusr vdd 0 vstimr rgr gd1 sd1 ad1 iref yb_hva
 xano0r ea0r vstimr lor 0 ad0 ad0_n 0 iref yb_anode
 xano1r ea1r vstimr lor 0 ad1 ad1_n 0 iref yb_anode
 cpad0r e0r   0 1p
@@ -59,8 +59,8 @@ cloadr nloadr e0r 2.5n
 vse0s  ea0s e0s 0
 vse1s  ea1s e1s 0
 xclamps vstims los vdd 0 iref rdiv_n rgs yb_clamp
-xhva0s e0s ibuss vdd 0 rgs gd0 sd0 ad0 iref yb_hva
-xhva1s e1s ibuss vdd 0 rgs gd1 sd1 ad1 iref yb_hva
+xhva0s e0s ibuss vdd 0 vstims rgs gd0 sd0 ad0 iref yb_hva
+xhva1s e1s ibuss vdd 0 vstims rgs gd1 sd1 ad1 iref yb_hva
 xano0s ea0s vstims los 0 ad0 ad0_n 0 iref yb_anode
 xano1s ea1s vstims los 0 ad1 ad1_n 0 iref yb_anode
 cpad0s e0s   0 1p

@@ -38,8 +38,8 @@ xnonov vdd 0 g0 g1 s0 s1 a0 a1 rdiv csel ben
 
 * Loads
 xclamp vstim vstim_lo vdd 0 iref rdiv_n rg yb_clamp
-xhva0  e0 ibus vdd 0 rg gd0 sd0 ad0 iref yb_hva
-xhva1  e1 ibus vdd 0 rg gd1 sd1 ad1 iref yb_hva
+xhva0  e0 ibus vdd 0 vstim rg gd0 sd0 ad0 iref yb_hva
+xhva1  e1 ibus vdd 0 vstim rg gd1 sd1 ad1 iref yb_hva
 xano0  e0 vstim vstim_lo 0 ad0 ad0_n 0 iref yb_anode
 xano1  e1 vstim vstim_lo 0 ad1 ad1_n 0 iref yb_anode
 cwibus ibus     0 200f

@@ -17,9 +17,14 @@ xnlb   YB ON_N VSS VSS    sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16
 * Turn-off is strong. Turn-on is a current into the Miller capacitor, so the
 * electrode rises at 1.1 to 2.0 V/us in a handover and much faster with FAST.
 * The slow rate keeps the cathode's node current under 1.5% of 248 uA.
+* XPRE charges ZG from ON_N while the anode is off, so ZG already sits near
+* its operating level when XSW closes and YG's charge does not kick AG and the
+* electrode (gmid nfet_01v8 tt L=0.5 vgs=0.8: 8.7 uA/um, above the 0.75 uA
+* of XSLOW).
 xpu    AG LB VSTIM VSTIM  sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xcag   YG VSTIM_LO AG VSTIM sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsw    YG ON ZG VSS       sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpre   ON_N ON_N ZG VSS   sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xslow  ZG VBN VSS VSS     sky130_fd_pr__nfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xfsw   ZG FAST ZF VSS     sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xfast  ZF VBN VSS VSS     sky130_fd_pr__nfet_01v8 w=2 l=16 m=10 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -2,27 +2,27 @@
 * yb_bias.spice  reference mirrors, trim, V_REG and V_DO
 * ------------------------------------------------------------------------------
 .subckt yb_bias VDD VSS IREF VPT VPB VB_LO VB_HI VREG VDO ENL ENH
-+ TL4 TL3 TL2 TL1 TL0 TH4 TH3 TH2 TH1 TH0
++ TL4 TL3 TL2 TL1 TL0 TH4 TH3 TH2 TH1 TH0 VBN
 
 * Reference
-* IREF of 5 uA into W/L = 10/16 behind 24 kohm of poly. Each 2/16 nfet on IRG
+* IREF of 5 uA into W/L = 10/16 behind 24 kohm of poly. Each 2/16 nfet on VBN
 * copies about 1 uA, and 32 um2 of gate at gm/ID 10.6 keeps every such copy
 * within about 1% (gmid nfet_01v8 tt L=8 id/W=5e-07, the nearest length in the
 * table). The drop across the resistor sets V_DO above V_REG.
-xrdo      IREF   IRG    VSS        sky130_fd_pr__res_high_po w=0.35 l=24
-xref      IRG    IRG    VSS    VSS  sky130_fd_pr__nfet_01v8 w=10 l=16 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xrdo      IREF   VBN    VSS        sky130_fd_pr__res_high_po w=0.35 l=24
+xref      VBN    VBN    VSS    VSS  sky130_fd_pr__nfet_01v8 w=10 l=16 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * Pfet reference
 * 4/8 pfet diode at gm/ID 7.8 (gmid pfet_01v8 tt L=8 id/W=2.5e-07). Base legs
 * are separate copies of it, so narrow-width effects cancel and each copy draws
 * its own mismatch.
-xnpt      VPT    IRG    VSS    VSS  sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnpt      VPT    VBN    VSS    VSS  sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdpt      VPT    VPT    VDD    VDD  sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * Booster reference
 * A diode of its own, so the booster tail's gate and drain swings at a phase
 * start never reach the trim reference that sets the unit currents.
-xnpb      VPB    IRG    VSS    VSS  sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnpb      VPB    VBN    VSS    VSS  sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdpb      VPB    VPB    VDD    VDD  sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * Control inverters
@@ -157,15 +157,15 @@ xdhi      VB_HI  VB_HI  VSS    VSS  sky130_fd_pr__nfet_01v8 w=1.05 l=2 ad=0.304 
 * Headroom references
 * ------------------------------------------------------------------------------
 * V_REG
-* An lvt follower from IRG tracks the unit threshold, so V_REG stays near
+* An lvt follower from VBN tracks the unit threshold, so V_REG stays near
 * 0.30 V over corners, just above the unit Vdsat.
-xfreg     VDD    IRG    VREG   VSS  sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xsreg     VREG   IRG    VSS    VSS  sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xfreg     VDD    VBN    VREG   VSS  sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xsreg     VREG   VBN    VSS    VSS  sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * V_DO
 * A copy of the V_REG follower driven from IREF, so V_DO sits 5 uA x 24 kohm,
 * about 0.12 V, above V_REG. That covers the cascode Vdsat and the output switch
 * at 504 uA and keeps V_DO under the IBUS ceiling at every corner.
 xfdo      VDD    IREF   VDO    VSS  sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xsdo      VDO    IRG    VSS    VSS  sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsdo      VDO    VBN    VSS    VSS  sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends yb_bias

@@ -32,5 +32,8 @@ xldn   CG  XP   VSS  VSS   sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.
 xcc    VSS CG VSS VSS      sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * Off state
+* CG and the tail node are pulled down while the booster is off, so no node of
+* the switched-off tail floats.
 xoff   CG  BEN_N VSS VSS   sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtoff  TL  BEN_N VSS VSS   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 .ends yb_booster

@@ -21,20 +21,20 @@ xnonov VDD VSS G0 G1 S0 S1 A0 A1 RDIV CSEL BEN
 
 * Bias and DAC
 xbias  VDD VSS IREF VPT VPB VB_LO VB_HI VREG VDO ENL ENH
-+ TRIM_LO4 TRIM_LO3 TRIM_LO2 TRIM_LO1 TRIM_LO0 TRIM_HI4 TRIM_HI3 TRIM_HI2 TRIM_HI1 TRIM_HI0 yb_bias
++ TRIM_LO4 TRIM_LO3 TRIM_LO2 TRIM_LO1 TRIM_LO0 TRIM_HI4 TRIM_HI3 TRIM_HI2 TRIM_HI1 TRIM_HI0 VBN yb_bias
 xdac   IBUS TEST VSS VB_LO VB_HI CG SUM OI OT
 + BL5 BL4 BL3 BL2 BL1 BL0 BH5 BH4 BH3 BH2 BH1 BH0 yb_dac
 xboost VDD VSS VPB VREG SUM CG BEN BEN_N yb_booster
 xcmp   VDD VSS CLKB CEN CSEL CSEL_N IBUS VDO TEST VTRIM DROP yb_cmp
 
 * High-voltage side
-xclamp VSTIM VSTIM_LO VDD VSS IREF RDIV_N RG yb_clamp
+xclamp VSTIM VSTIM_LO VDD VSS VBN RDIV_N RG yb_clamp
 * The bleed of a stack runs while its own anode is on, the only time its
 * electrode rises while the stack blocks.
-xhva0  E0 IBUS VDD VSS VSTIM RG GD0 SD0 AD0 IREF yb_hva
-xhva1  E1 IBUS VDD VSS VSTIM RG GD1 SD1 AD1 IREF yb_hva
-xano0  E0 VSTIM VSTIM_LO VSS AD0 AD0_N F0 IREF yb_anode
-xano1  E1 VSTIM VSTIM_LO VSS AD1 AD1_N F1 IREF yb_anode
+xhva0  E0 IBUS VDD VSS VSTIM RG GD0 SD0 AD0 VBN yb_hva
+xhva1  E1 IBUS VDD VSS VSTIM RG GD1 SD1 AD1 VBN yb_hva
+xano0  E0 VSTIM VSTIM_LO VSS AD0 AD0_N F0 VBN yb_anode
+xano1  E1 VSTIM VSTIM_LO VSS AD1 AD1_N F1 VBN yb_anode
 
 * Estimated wiring
 * Ideal capacitors stand for routing until the blocks are drawn.

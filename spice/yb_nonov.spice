@@ -5,21 +5,25 @@
 + GD0 GD1 SD0 SD1 AD0 AD0_N AD1 AD1_N RDIV_N CSEL_N BEN_N
 
 * On-delay cells
-* Each enable rises only after two slow inverters have seen it, and falls at
-* once through the NAND, so a switch turning off always leads the one turning
-* on. L = 2 um stages into about 20 fF give 3.2 to 4.7 ns over the corners
-* (delay L=2 Wn=0.42 C=20f: fall 1.0 ns, rise 2.2 to 3.5 ns).
+* Each enable rises only after an RC delay and falls at once through the NAND,
+* so a switch turning off always leads the one turning on. Only short-channel
+* gates see an input edge, and the delay is a kit resistor into a MIM cap,
+* because long-channel stages here kicked their outputs 0.3 V past the rail.
+* The input-gated nfet sits at the bottom of each NAND stack, so the middle
+* node is never left floating below ground when the delayed input falls.
+* (delay L=0.15 Wn=0.42 C=5f: 57 to 65 ps, small against the RC)
 
 * G0 to GD0
-xd1pg0   g0d1   G0     VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xd1ng0   g0d1   G0     VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xd2pg0   g0d2   g0d1   VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xd2ng0   g0d2   g0d1   VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xdcg0    VSS    g0d2    VSS    VSS  sky130_fd_pr__nfet_01v8 w=1 l=2.4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xd1pg0   g0d1   G0     VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xd1ng0   g0d1   G0     VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xrg0     g0d1   g0rc   VSS  sky130_fd_pr__res_xhigh_po_0p35 l=19
+xcg0d    g0rc   VSS    sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xd2pg0   g0d2   g0rc   VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.42 ps=2.42
+xd2ng0   g0d2   g0rc   VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xnapg0   g0nd   G0     VDD    VDD  sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnbpg0   g0nd   g0d2   VDD    VDD  sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xnang0   g0nd   G0     g0nx   VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xnbng0   g0nx   g0d2   VSS    VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnang0   g0nx   G0     VSS    VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnbng0   g0nd   g0d2   g0nx   VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xopg0    GD0    g0nd   VDD    VDD  sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xong0    GD0    g0pd   VSS    VSS  sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xiong0   g0on   g0nd   VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.42 ps=2.42
@@ -38,15 +42,16 @@ xslg0    GD0    g0nd   VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 a
 xcg0     GD0    VSS      sky130_fd_pr__cap_mim_m3_1 w=35.36 l=35.36
 
 * G1 to GD1
-xd1pg1   g1d1   G1     VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xd1ng1   g1d1   G1     VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xd2pg1   g1d2   g1d1   VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xd2ng1   g1d2   g1d1   VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xdcg1    VSS    g1d2    VSS    VSS  sky130_fd_pr__nfet_01v8 w=1 l=2.4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xd1pg1   g1d1   G1     VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xd1ng1   g1d1   G1     VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xrg1     g1d1   g1rc   VSS  sky130_fd_pr__res_xhigh_po_0p35 l=19
+xcg1d    g1rc   VSS    sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xd2pg1   g1d2   g1rc   VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.42 ps=2.42
+xd2ng1   g1d2   g1rc   VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xnapg1   g1nd   G1     VDD    VDD  sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnbpg1   g1nd   g1d2   VDD    VDD  sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xnang1   g1nd   G1     g1nx   VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xnbng1   g1nx   g1d2   VSS    VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnang1   g1nx   G1     VSS    VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnbng1   g1nd   g1d2   g1nx   VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xopg1    GD1    g1nd   VDD    VDD  sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xong1    GD1    g1pd   VSS    VSS  sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xiong1   g1on   g1nd   VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.42 ps=2.42
@@ -65,55 +70,64 @@ xslg1    GD1    g1nd   VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 a
 xcg1     GD1    VSS      sky130_fd_pr__cap_mim_m3_1 w=35.36 l=35.36
 
 * S0 to SD0
-xd1ps0   s0d1   S0     VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xd1ns0   s0d1   S0     VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xd2ps0   s0d2   s0d1   VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xd2ns0   s0d2   s0d1   VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xdcs0    VSS    s0d2    VSS    VSS  sky130_fd_pr__nfet_01v8 w=1 l=2.4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xd1ps0   s0d1   S0     VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xd1ns0   s0d1   S0     VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xrs0     s0d1   s0rc   VSS  sky130_fd_pr__res_xhigh_po_0p35 l=19
+xcs0d    s0rc   VSS    sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xd2ps0   s0d2   s0rc   VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.42 ps=2.42
+xd2ns0   s0d2   s0rc   VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xnaps0   s0nd   S0     VDD    VDD  sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnbps0   s0nd   s0d2   VDD    VDD  sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xnans0   s0nd   S0     s0nx   VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xnbns0   s0nx   s0d2   VSS    VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnans0   s0nx   S0     VSS    VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnbns0   s0nd   s0d2   s0nx   VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xops0    SD0    s0nd   VDD    VDD  sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xons0    SD0    s0nd   VSS    VSS  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * S1 to SD1
-xd1ps1   s1d1   S1     VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xd1ns1   s1d1   S1     VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xd2ps1   s1d2   s1d1   VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xd2ns1   s1d2   s1d1   VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xdcs1    VSS    s1d2    VSS    VSS  sky130_fd_pr__nfet_01v8 w=1 l=2.4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xd1ps1   s1d1   S1     VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xd1ns1   s1d1   S1     VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xrs1     s1d1   s1rc   VSS  sky130_fd_pr__res_xhigh_po_0p35 l=19
+xcs1d    s1rc   VSS    sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xd2ps1   s1d2   s1rc   VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.42 ps=2.42
+xd2ns1   s1d2   s1rc   VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xnaps1   s1nd   S1     VDD    VDD  sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnbps1   s1nd   s1d2   VDD    VDD  sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xnans1   s1nd   S1     s1nx   VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xnbns1   s1nx   s1d2   VSS    VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnans1   s1nx   S1     VSS    VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnbns1   s1nd   s1d2   s1nx   VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xops1    SD1    s1nd   VDD    VDD  sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xons1    SD1    s1nd   VSS    VSS  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * A0 to AD0
-xd1pa0   a0d1   A0     VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xd1na0   a0d1   A0     VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xd2pa0   a0d2   a0d1   VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xd2na0   a0d2   a0d1   VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xdca0    VSS    a0d2    VSS    VSS  sky130_fd_pr__nfet_01v8 w=1 l=2.4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* The anode enables rise through about 45 kohm, so the turn-on edge takes
+* about 1 ns. A faster edge couples enough charge onto the electrode to move
+* the load current by 2 to 3% for a nanosecond. The fall stays strong.
+xd1pa0   a0d1   A0     VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xd1na0   a0d1   A0     VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xra0     a0d1   a0rc   VSS  sky130_fd_pr__res_xhigh_po_0p35 l=19
+xca0d    a0rc   VSS    sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xd2pa0   a0d2   a0rc   VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.42 ps=2.42
+xd2na0   a0d2   a0rc   VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xnapa0   a0nd   A0     VDD    VDD  sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnbpa0   a0nd   a0d2   VDD    VDD  sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xnana0   a0nd   A0     a0nx   VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xnbna0   a0nx   a0d2   VSS    VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xopa0    AD0    a0nd   VDD    VDD  sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnana0   a0nx   A0     VSS    VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnbna0   a0nd   a0d2   a0nx   VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xopa0    a0o    a0nd   VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xrad0    a0o    AD0    VSS  sky130_fd_pr__res_xhigh_po_0p35 l=6
 xona0    AD0    a0nd   VSS    VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * A1 to AD1
-xd1pa1   a1d1   A1     VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xd1na1   a1d1   A1     VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xd2pa1   a1d2   a1d1   VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xd2na1   a1d2   a1d1   VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xdca1    VSS    a1d2    VSS    VSS  sky130_fd_pr__nfet_01v8 w=1 l=2.4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xd1pa1   a1d1   A1     VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xd1na1   a1d1   A1     VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xra1     a1d1   a1rc   VSS  sky130_fd_pr__res_xhigh_po_0p35 l=19
+xca1d    a1rc   VSS    sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xd2pa1   a1d2   a1rc   VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.42 ps=2.42
+xd2na1   a1d2   a1rc   VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xnapa1   a1nd   A1     VDD    VDD  sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnbpa1   a1nd   a1d2   VDD    VDD  sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xnana1   a1nd   A1     a1nx   VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xnbna1   a1nx   a1d2   VSS    VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xopa1    AD1    a1nd   VDD    VDD  sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnana1   a1nx   A1     VSS    VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnbna1   a1nd   a1d2   a1nx   VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xopa1    a1o    a1nd   VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xrad1    a1o    AD1    VSS  sky130_fd_pr__res_xhigh_po_0p35 l=6
 xona1    AD1    a1nd   VSS    VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Complements

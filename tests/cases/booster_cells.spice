@@ -6,7 +6,7 @@
 * behind 1 kOhm and 79.577 pF (2 MHz). gm, g0, g1 and g2 come from the header.
 
 .subckt yb_bias VDD VSS IREF VPT VPB VB_LO VB_HI VREG VDO ENL ENH
-+ TL4 TL3 TL2 TL1 TL0 TH4 TH3 TH2 TH1 TH0
++ TL4 TL3 TL2 TL1 TL0 TH4 TH3 TH2 TH1 TH0 VBN
 blo  VB_LO VSS v = v(ENL) > 0.9
 bhi  VB_HI VSS v = v(ENH) > 0.9
 breg VREG  VSS v = 0.3

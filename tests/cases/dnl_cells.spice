@@ -5,7 +5,7 @@
 * of the low range weighs 8 + lo_bit3_error units.
 
 .subckt yb_bias VDD VSS IREF VPT VPB VB_LO VB_HI VREG VDO ENL ENH
-+ TL4 TL3 TL2 TL1 TL0 TH4 TH3 TH2 TH1 TH0
++ TL4 TL3 TL2 TL1 TL0 TH4 TH3 TH2 TH1 TH0 VBN
 blo  VB_LO VSS v = v(ENL) > 0.9
 bhi  VB_HI VSS v = v(ENH) > 0.9
 rref IREF VSS 100k

@@ -6,7 +6,7 @@
 * gain_hi come from the header.
 
 .subckt yb_bias VDD VSS IREF VPT VPB VB_LO VB_HI VREG VDO ENL ENH
-+ TL4 TL3 TL2 TL1 TL0 TH4 TH3 TH2 TH1 TH0
++ TL4 TL3 TL2 TL1 TL0 TH4 TH3 TH2 TH1 TH0 VBN
 blo  VB_LO VSS v = (v(ENL) > 0.9) * (84 + 16*(v(TL4) > 0.9) + 8*(v(TL3) > 0.9)
 + + 4*(v(TL2) > 0.9) + 2*(v(TL1) > 0.9) + (v(TL0) > 0.9)) / 100
 bhi  VB_HI VSS v = (v(ENH) > 0.9) * (84 + 16*(v(TH4) > 0.9) + 8*(v(TH3) > 0.9)
