@@ -9,6 +9,8 @@
 * so a switch turning off always leads the one turning on. Only short-channel
 * gates see an input edge, and the delay is a kit resistor into a MIM cap,
 * because long-channel stages here kicked their outputs 0.3 V past the rail.
+* The resistors are res_high_po, because res_xhigh_po overflowed ngspice at
+* the slow corner with low resistance.
 * The input-gated nfet sits at the bottom of each NAND stack, so the middle
 * node is never left floating below ground when the delayed input falls.
 * (delay L=0.15 Wn=0.42 C=5f: 57 to 65 ps, small against the RC)
@@ -16,7 +18,7 @@
 * G0 to GD0
 xd1pg0   g0d1   G0     VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xd1ng0   g0d1   G0     VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xrg0     g0d1   g0rc   VSS  sky130_fd_pr__res_xhigh_po_0p35 l=19
+xrg0     g0d1   g0rc   VSS  sky130_fd_pr__res_high_po_0p35 l=134
 xcg0d    g0rc   VSS    sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 xd2pg0   g0d2   g0rc   VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.42 ps=2.42
 xd2ng0   g0d2   g0rc   VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -44,7 +46,7 @@ xcg0     GD0    VSS      sky130_fd_pr__cap_mim_m3_1 w=35.36 l=35.36
 * G1 to GD1
 xd1pg1   g1d1   G1     VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xd1ng1   g1d1   G1     VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xrg1     g1d1   g1rc   VSS  sky130_fd_pr__res_xhigh_po_0p35 l=19
+xrg1     g1d1   g1rc   VSS  sky130_fd_pr__res_high_po_0p35 l=134
 xcg1d    g1rc   VSS    sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 xd2pg1   g1d2   g1rc   VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.42 ps=2.42
 xd2ng1   g1d2   g1rc   VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -72,7 +74,7 @@ xcg1     GD1    VSS      sky130_fd_pr__cap_mim_m3_1 w=35.36 l=35.36
 * S0 to SD0
 xd1ps0   s0d1   S0     VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xd1ns0   s0d1   S0     VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xrs0     s0d1   s0rc   VSS  sky130_fd_pr__res_xhigh_po_0p35 l=19
+xrs0     s0d1   s0rc   VSS  sky130_fd_pr__res_high_po_0p35 l=134
 xcs0d    s0rc   VSS    sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 xd2ps0   s0d2   s0rc   VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.42 ps=2.42
 xd2ns0   s0d2   s0rc   VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -86,7 +88,7 @@ xons0    SD0    s0nd   VSS    VSS  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as
 * S1 to SD1
 xd1ps1   s1d1   S1     VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xd1ns1   s1d1   S1     VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xrs1     s1d1   s1rc   VSS  sky130_fd_pr__res_xhigh_po_0p35 l=19
+xrs1     s1d1   s1rc   VSS  sky130_fd_pr__res_high_po_0p35 l=134
 xcs1d    s1rc   VSS    sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 xd2ps1   s1d2   s1rc   VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.42 ps=2.42
 xd2ns1   s1d2   s1rc   VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -98,12 +100,12 @@ xops1    SD1    s1nd   VDD    VDD  sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as
 xons1    SD1    s1nd   VSS    VSS  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * A0 to AD0
-* The anode enables rise through about 45 kohm, so the turn-on edge takes
-* about 1 ns. A faster edge couples enough charge onto the electrode to move
+* The anode enables rise through about 105 kohm, so the turn-on edge takes
+* about 2 ns. A faster edge couples enough charge onto the electrode to move
 * the load current by 2 to 3% for a nanosecond. The fall stays strong.
 xd1pa0   a0d1   A0     VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xd1na0   a0d1   A0     VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xra0     a0d1   a0rc   VSS  sky130_fd_pr__res_xhigh_po_0p35 l=19
+xra0     a0d1   a0rc   VSS  sky130_fd_pr__res_high_po_0p35 l=134
 xca0d    a0rc   VSS    sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 xd2pa0   a0d2   a0rc   VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.42 ps=2.42
 xd2na0   a0d2   a0rc   VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -112,13 +114,13 @@ xnbpa0   a0nd   a0d2   VDD    VDD  sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as
 xnana0   a0nx   A0     VSS    VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnbna0   a0nd   a0d2   a0nx   VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xopa0    a0o    a0nd   VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xrad0    a0o    AD0    VSS  sky130_fd_pr__res_xhigh_po_0p35 l=6
+xrad0    a0o    AD0    VSS  sky130_fd_pr__res_high_po_0p35 l=100
 xona0    AD0    a0nd   VSS    VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * A1 to AD1
 xd1pa1   a1d1   A1     VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xd1na1   a1d1   A1     VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xra1     a1d1   a1rc   VSS  sky130_fd_pr__res_xhigh_po_0p35 l=19
+xra1     a1d1   a1rc   VSS  sky130_fd_pr__res_high_po_0p35 l=134
 xca1d    a1rc   VSS    sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 xd2pa1   a1d2   a1rc   VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.42 ps=2.42
 xd2na1   a1d2   a1rc   VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -127,7 +129,7 @@ xnbpa1   a1nd   a1d2   VDD    VDD  sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as
 xnana1   a1nx   A1     VSS    VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnbna1   a1nd   a1d2   a1nx   VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xopa1    a1o    a1nd   VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xrad1    a1o    AD1    VSS  sky130_fd_pr__res_xhigh_po_0p35 l=6
+xrad1    a1o    AD1    VSS  sky130_fd_pr__res_high_po_0p35 l=100
 xona1    AD1    a1nd   VSS    VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Complements
