@@ -191,9 +191,9 @@ and its SPICE writer were removed.
 3.2 Whole-channel run time
 --------------------------
 
-pulse_hi at tt with the co-simulated logic cost 1,290 s of CPU (59.5 us) and
-1,290 s again for the 66.8 us testbench with the 10 us restore dwell, with
-ngspice's default tolerances. A 4 us window of REST showed 23 timepoints a CLK
+pulse_hi at tt with the co-simulated logic cost 1,270 s of CPU for the 59.5 us
+testbench and 1,290 s for the 66.8 us testbench with the 10 us restore dwell,
+with ngspice's default tolerances. A 4 us window of REST showed 23 timepoints a CLK
 cycle, set by the breakpoints of the clock source, and 7.2 Newton iterations a
 timepoint. With ``reltol=2e-3 vntol=1e-5`` the same pulse_hi run cost 770 s,
 and its figures moved by less than the limits can resolve: amp_error_pct 0.5435
@@ -209,3 +209,229 @@ body's own ``.param vdd=1.8`` came last, so the stress runs of the first
 sign-off simulated VDD 1.8 V at every corner (the models and temperature were
 the corner's). The command now drops the body's defaults of every parameter
 that the header sets, and the compliance command does the same.
+
+A clock source without breakpoints (a tanh of a sine with 1.6 ns edges) and a
+largest step of 8 ns cost 590 s on the same circuit but broke it: PH_B_PASSIVE
+read 342 uA and the charge mismatch 33%, against 247 uA and 0.76% with the
+trapezoid source (pulse_hi, tt). The trapezoid source stays.
+
+The drawn adapter, the hold-off and the separate trim copies then raised the
+cost of a 4 us window of REST from 28 s to 65 s (5,499 circuit equations
+against 3,318). Three changes brought it back to 36 s: the extracted adapter is
+simulated with the parallel fingers of each device joined (109 devices become
+14, by layout/merge_fingers.py), device bypass is on, and the binary trim
+weights of yb_bias are copies made with m again (252 devices become 97). The
+trim weights need no matching of their own, because a step is 1% of full scale
+and the search settles on whatever the steps are.
+
+3.4 Co-simulation against trtol=1
+---------------------------------
+
+XSPICE forces trtol to 1 for its devices unless xtrtol is set. pulse_hi at tt
+with the forced trtol=1 cost 1,650 s of CPU against 770 s with xtrtol=3, and
+gave amp_error_pct 0.5431 against 0.5439, charge_mismatch_pct 0.7762 against
+0.7650, settle_us 15.603 against 15.677 and overhead_ua 32.41 against 32.55
+(schematic, first-cut analog blocks, relaxed reltol in both). xtrtol=3 is kept.
+
+3.5 Adapter divider (R24)
+-------------------------
+
+With equal 0.49 pF units the gate steps were 1.67, 1.81 and 1.95 V from the
+top, and M1 reached 2.05 V drain to source at select-on (hva testbench, tt,
+schematic). Units of 0.25 pF at 6:7:8:9 overshot to 1.90, 1.81 and 1.73 V,
+with M3 at 1.99 V. Units of 0.125 pF at 9:14:15:16 gave 1.83 to 1.94 V on the
+schematic, but the extracted layout then missed at ss_cold with 2.04 V on M4
+at select-on, because the drawn divider's parasitics pulled the gates down. A
+tenth electrode-side unit brought it to 1.88 V. The extracted adapter alone now
+reads lv_vmax_v 1.852, 1.884 and 1.936 V at tt, ss_cold and ff_hot at VSTIM 7 V
+(``signoff run signoff/hva.toml``).
+
+3.6 V_ON and the IBUS ceiling
+-----------------------------
+
+With a 3.5 uA sink and a 50 um diode, V_ON rose by 0.27 V as the electrode rose
+7.5 V in 0.7 us (hva testbench, tt, schematic). A 7 uA sink, a 200/0.5 lvt
+diode and four 20/20 decoupling devices hold the move to 0.053 V, with V_ON at
+1.267 V at ss_cold and 1.557 V at ff_hot. The IBUS ceiling at 504 uA and
+ss_cold was 0.539 V with M1 at 160 um (schematic), 0.546 V extracted with M1 at
+200 um, and is 0.555 V with M1 at 240 um.
+
+3.7 Ground device
+-----------------
+
+At 3/0.5 the ground device limited at 0.53 to 0.69 mA. At 4/0.5 a 504 uA
+passive current left the electrode at -0.26 V. At 5/0.5 it limits at 0.90 to
+1.16 mA and leaves -0.21 V (hva testbench, extracted).
+
+3.8 Deep-n-well diodes
+----------------------
+
+With the kit's pw2dn and ps2dn cards on the stack and the V_ON diode, the first
+hva run stopped with "timestep too small" at 0.53 ns (tt, schematic). A single
+pw2dn reverse-biased at 7 V on a node fed through 1 Mohm fails the transient
+operating point, runs with its series resistance set to zero in a local copy,
+and still fails with ik = 0 or without ikr. Tying the deep n-wells to VSTIM
+therefore does not avoid the stall. Magic does not extract these diodes either,
+so a schematic that LVS must match cannot carry them. They are left out, and
+the hva testbench prints the top p-well instead, which stays at least 0.58 V
+below VSTIM (6.42 V at ff_hot, extracted).
+
+3.9 A short that still simulated
+--------------------------------
+
+Widening M1 moved the stack's BOT route onto a reset switch's V_ON terminal,
+which merged V_ON and BOT. ``signoff extract`` still wrote that netlist and the
+corner runs simulated it (V_ON at 1.04 V). Figures are read only after LVS has
+matched. The lower row was moved right.
+
+3.10 Hold-off without VDD (R22)
+-------------------------------
+
+With VDD absent the anode's Miller capacitor held AG near the electrode while
+VSTIM rose, so both anodes conducted. Floating electrodes rose to 6.15 V (tt),
+6.09 V (ss_cold) and 6.38 V (ff_hot), RG rose to 5.8 to 6.0 V because RDIV_N is
+0 without VDD, a 1.8 V device saw 6.4 V and a reset switch 6.0 V of Vgs
+(hv_holdoff, schematic, before the change). The hold-off is now active. In the
+anode and in the clamp, a bias sits two nfet thresholds above VSS. In the anode
+the NOR of ON and ON_N, supplied from that bias, is high only while VDD is
+absent. It pulls the gate of a pull-up on AG two diodes under VSTIM and sets the
+level shifter to anode-off. In the clamp, devices with their sources on VDD hold
+RG and VSTIM_LO down only while VDD is absent. With VSTIM ramping from 0 to 7 V
+in 2 us, or held at 7 V for 20 us with each latch started anode-on, the largest
+anode current was 18.4 uA, the highest floating electrode 2.15 V (Miller
+coupling only), RG stayed under 0.1 V and the worst Vgs was 4.22 V (hv_holdoff,
+three corners, schematic).
+
+A first hold-off released the pull-up while the latch was still anode-on, and
+the anode conducted 71 to 93 uA as VDD came up (tt). Setting the latch while VDD
+is absent removed this. The clamp's single diode-connected leak drew 4 to 9 uA
+from VSTIM with VDD up, against its 5 uA budget. Three stacked diodes replaced
+it (5.3 uA idle), and the weaker leak then let the decoupling capacitor lift
+VSTIM_LO to 6.4 V in a fast ramp. A 0.42/1 pull-down that conducts only without
+VDD holds it, at the cost of 29 to 38 uA from VSTIM while VDD is absent.
+
+3.11 Passive handover (R19)
+---------------------------
+
+With the ground released 4 clocks after the anode switch, the anode pfet was
+not yet conducting, E0 fell to -0.63 V (tt) and -0.78 V (ss_cold), and the load
+current left its band by up to 585% (hv_handover, schematic). FAST for one clock
+let AG fall 1.3 V, the anode sent about 1.6 mA into the ground, and E0 jumped
+0.5 V when the ground let go. A ground gate held at 0.55 to 0.75 V let E0 dip
+to -0.28 to -0.41 V. The adopted scheme lowers the ground device's gate slowly
+(a 0.5/20 nfet discharging 2.5 pF over about 1.5 us) whenever G falls while the
+anode is already on, and releases G 8 clocks after A. E0 then stayed above
+-0.114 V, rose at up to 1.96 V/us, and the load current filtered over 20 ns
+stayed within 1.5% of 248 uA at tt, ss_cold and ff_hot (hv_handover,
+schematic). Three 0.42/20 devices in series as the slow pull-down stopped the
+ss_cold operating point, and a pull-down split by a series switch left a node
+0.2 V below ground for 170 ns, so a single device driven by a NOR of the delayed
+G and AD is used.
+
+3.12 DAC phase start (R20)
+--------------------------
+
+The DAC current at a phase start peaked at 474 uA at CODE 31 and settled to 2%
+in 1.15 us (high range) and 2.61 us (low range) at tt (dac_step, first-cut
+cells). The selected units released channel charge as their drains rose from 0
+to V_REG, lifting VB_HI by about 40 mV and VB_LO by about 100 mV, and at ARM
+the enabled range's leg fell from VDD and kicked VPT, which left a 1 to 2% tail
+of several microseconds. The units now have a quarter of the gate area at the
+same W/L (0.5/4 low, 2/2 high), the high-range diode is half a unit, and every
+leg is steered rather than opened. The DAC settles in 0.16 us (high) and 0.22
+to 0.29 us (low) at tt, ss_cold and ff_hot (dac_step, schematic). The first
+mirror change gave 529 uA at code 16 in the high range, because the narrower
+diode runs stronger, and the diode widths were set to 1.05 um and 0.49 um
+(502 uA and 62.7 uA at tt).
+
+3.13 Dropout threshold (R25)
+----------------------------
+
+V_DO was a diode on a 1 uA copy and read 0.571 V at ss_cold, at the IBUS
+ceiling. It is now a copy of the V_REG follower whose gate is raised by 5 uA
+through 24 kohm of res_high_po, 0.10 to 0.12 V above V_REG: 0.410, 0.402 and
+0.424 V at tt, ss_cold and ff_hot. The full-scale current falls by 1% at IBUS
+0.304, 0.290 and 0.328 V (dac_headroom, schematic).
+
+3.14 Trim (R26)
+---------------
+
+The trim_lo miss at tt came from the floating trim legs, not from the source
+impedance at TEST. A deselected stack charged to VDD, and closing its switch
+dumped that charge onto VB_LO, so the trial at code 12, about 4% low, read too
+high. With steered legs the comparator inputs show the DC difference of TEST
+and VTRIM within 0.2 mV in both ranges, and no impedance matching was added.
+After trim the errors are 0.43 and 0.44% at tt, 0.50 and 0.99% at ss_cold, and
+0.09 and 0.82% at ff_hot (trim, schematic). These are the second attempt at
+trim_lo, and the row is met.
+
+3.15 Nfet bias shifted by the V_DO resistor
+-------------------------------------------
+
+The new V_DO put 24 kohm between the IREF pin and the reference diode, and the
+adapters, anodes and clamp still took their nfet bias from the IREF pin, 0.12 V
+above the diode. In the first whole-channel run with the new blocks (pulse_hi,
+tt, extracted adapter) the adapters drew 16 uA each instead of 8 uA, the
+handover slewed at about 2.6 V/us instead of 1.4 V/us, and the cathode node
+charge pushed I_load 2.8% above its final value for 2.3 us (settle_us 17.8).
+yb_bias now has a port VBN on the diode itself, which feeds every nfet bias of
+the channel.
+
+3.16 Clamp current from VDD
+---------------------------
+
+The clamp's hold-down devices had their sources on VDD so that they conducted
+only without VDD. With VDD up and RG held low by RDIV_N, the RG device conducted
+from VDD into RG and drew 14 uA (operating point, tt). Both hold-down devices
+are now gated by an inverter of VDD supplied from the clamp's own bias, and the
+clamp draws nothing from VDD (operating point, tt). The hold-off figures did not
+move (hv_holdoff at three corners: anode current 16.4, 18.9 and 9.95 uA, RG
+under 0.093 V without VDD).
+
+3.17 On-delay stages of yb_nonov
+--------------------------------
+
+With L = 2 um delay stages, 2 ns input edges kicked the stage outputs 0.2 to
+0.3 V past a rail through the large gate-to-drain charge of the long channels,
+which put 2.09 V (tt) and 2.15 V (ff_hot) on a stage device for about 1.5 ns
+(hv_nonov, schematic). Short-channel stages starved by long devices on the rail
+side lost their delay (0.12 ns at tt), because the starving devices' internal
+nodes shared charge with the outputs. Starving devices on the output side made
+the delays too long (6.0 to 16.8 ns) and pushed an output to 2.24 V at ff_hot.
+The delay is now a kit res_xhigh_po_0p35 into a MIM cap between short-channel
+inverters (about 140 kohm and 45 fF), and each NAND has its input-gated nfet at
+the bottom of the stack, which removed a node left at -0.13 V for 200 ns. Every
+yb_nonov device stays at or below 1.916 V with 2 ns input edges and 1.958 V with
+buf_1 edges, and the dead time is 2.27 to 9.68 ns over the corners (hv_nonov and
+hv_nonov_fast, schematic).
+
+3.18 Anode turn-on glitch
+-------------------------
+
+When AD rose, the anode's switch dumped the charge of its cascode node into the
+slow sink's drain, AG dipped by 42 mV and I_load showed a 1 ns step of 6.2% at tt
+and 13.9% at ff_hot (hv_handover, schematic). A 0.42/0.5 device now holds the
+sink's drain near its working level while the anode is off, and AD rises
+through a kit resistor in its pull-up path only. The resistor first sat in the
+whole driver, and at ff_hot a discharging electrode then kicked AD to -0.19 V.
+With 105 kohm of res_high_po the step is 1.32, 1.06 and 1.75% at tt, ss_cold and
+ff_hot without a filter (hv_handover, schematic). At 45 kohm of res_high_po it
+was 2.4% at ff_hot, where the resistor's temperature coefficient makes it
+smaller than the res_xhigh_po part it replaced.
+
+3.19 Booster tail off
+---------------------
+
+The booster's tail nodes floated while it was off and swung below ground at
+the ARM entry, where the stress scan read 3.02 V across the tail devices
+(stress, tt). An nfet now holds the tail node low while the booster is off.
+
+3.20 res_xhigh_po at a crossing
+-------------------------------
+
+The first RC delays of yb_nonov used res_xhigh_po_0p35. At the crossing of the
+slow corner with low resistance (ss, 0 C, 1.71 V, res and cap low) ngspice
+stopped with "2.8587e+292, 2 out of range for ^" in hv_nonov_fast. The same
+resistances in res_high_po_0p35 (134 um for the delays) run at every corner and
+crossing, with dead times of 3.48 to 6.99 ns at tt, 4.78 to 9.47 ns at ss_cold
+and 2.51 to 5.30 ns at ff_hot (hv_nonov, schematic).
