@@ -435,3 +435,78 @@ stopped with "2.8587e+292, 2 out of range for ^" in hv_nonov_fast. The same
 resistances in res_high_po_0p35 (134 um for the delays) run at every corner and
 crossing, with dead times of 3.48 to 6.99 ns at tt, 4.78 to 9.47 ns at ss_cold
 and 2.51 to 5.30 ns at ff_hot (hv_nonov, schematic).
+
+4. Runs at the crossings of the ranges
+======================================
+
+``make crossings`` runs the block testbenches at four crossings of the
+specification's ranges (benches/crossings.toml, schematic, adapter as a
+schematic). The run recorded here was made at commit f4c9dd8, with yb_nonov's
+delays in res_xhigh_po; hv_nonov_fast at the slow crossing with low
+resistance was rerun after the change to res_high_po. The crossings are listed
+in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Process, temperature, VDD
+     - VSTIM
+     - Passives
+   * - ss_cold_vstim_high
+     - ss, 0 C, 1.71 V
+     - 7.0 V
+     - high
+   * - ff_hot_vdd_low
+     - ff, 70 C, 1.71 V
+     - 5.0 V
+     - low
+   * - ff_hot_passives_high
+     - ff, 70 C, 1.89 V
+     - 7.0 V
+     - high
+   * - ss_cold_passives_low
+     - ss, 0 C, 1.71 V
+     - 5.0 V
+     - low
+
+The figures at the four crossings, in the order of the table above, are
+listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (testbench)
+     - Limit
+     - Crossings 1 to 4
+   * - dnl_lo_lsb, dnl_hi_lsb (dnl, no mismatch)
+     - 0.8 LSB
+     - 0.079/0.073, 0.043/0.017, 0.036/0.014, 0.079/0.073
+   * - phase_margin_deg (booster)
+     - 45 deg
+     - 86.6, 87.1, 87.0, 86.6
+   * - fs_error_lo_pct, fs_error_hi_pct (trim)
+     - 4%
+     - 0.50/0.99, 0.64/0.59, 0.09/0.82, 0.50/0.99
+   * - V_DO margin over the 1% point (dac_headroom)
+     - above 0 V
+     - 0.111, 0.091, 0.128, 0.082 V
+   * - lv_vmax_v (hva, schematic adapter, VSTIM as listed)
+     - 1.98 V
+     - 1.845, 1.713, 1.893, 1.713
+   * - anode current and RG without VDD (hv_holdoff)
+     - none, RG low
+     - 18.9 uA/0.082 V, 11.4 uA/0.093 V, 14.8 uA/0.092 V, 16.1 uA/0.083 V
+   * - lowest E0 and raw I_load band in the handover (hv_handover)
+     - 2% of 248 uA
+     - -0.105 V/-0.6 to +1.4%, -0.122 V/-0.8 to +1.7%, -0.112 V/-0.9 to +2.0%,
+       -0.120 V/-0.6 to +1.3%
+   * - dead time (hv_nonov and hv_nonov_fast)
+     - 2 to 10 ns
+     - 4.80 to 9.67, 2.20 to 5.30, 4.86 to 8.33, 2.27 to 6.29 ns
+
+Every block kept working at every crossing. The one failure was the ngspice
+overflow of res_xhigh_po in hv_nonov_fast at the fourth crossing (design note
+3.20), which res_high_po removed. The handover band at ff_hot_passives_high
+reached +2.0% with the 45 kohm res_xhigh_po enable resistor, which the 105 kohm
+res_high_po part now holds to +1.75% at ff_hot.

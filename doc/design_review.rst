@@ -193,7 +193,9 @@ covering runs are in the README and, where a row is still unmet, in
      - Closing the bit switches lifted the off units' drains and kicked
        VB_HI, so the cascode carried 342 uA for 0.8 us at CODE 31.
      - blocks settle_lo, settle_hi
-     - See the DAC entry of the design notes.
+     - DAC units of a quarter of the gate area at the same W/L, a
+       high-range diode of half a unit, and trim and range legs steered into
+       a dump instead of opened. The DAC alone settles in 0.16 to 0.29 us.
      - pulse_lo and pulse_hi settle_us, dac_step block testbench
    * - R21
      - GAP leaves the pair floating, and the ground switch of the passive
@@ -232,29 +234,36 @@ covering runs are in the README and, where a row is still unmet, in
      - V_DO sat at the IBUS ceiling at ss_cold, so DROPOUT could latch at the
        first decision of a passive phase.
      - charge_balance_hi at risk at ss_cold
-     - See the DAC entry of the design notes. M1 is now 240 um wide, which
-       raised the ceiling to 0.555 V at 504 uA at ss_cold.
+     - V_DO is a copy of the V_REG follower raised by 5 uA through 24 kohm,
+       0.40 to 0.42 V over the corners. M1 is now 240 um wide, which raised
+       the ceiling to 0.555 V at 504 uA at ss_cold.
      - compliance, pulse_hi at ss_cold
    * - R26
      - The low-range trim missed at tt with 14.3 kohm on TEST against a stiff
        VTRIM.
      - trim_lo
-     - See the DAC entry of the design notes.
+     - The cause was the floating trim legs, whose charge moved VB_LO when a
+       trial closed them, not the source impedance. With the legs steered,
+       trim_lo reads at most 1.1% over the corners.
      - trim
    * - R27
      - Switched-off trim legs floated, DROP pulsed at the rising CLK edge on
        which the logic sampled it, and RDIV glitched at REST to ARM.
      - stress artefacts and real risk
      - DROP is taken on the falling edge of CLK, RDIV comes from a register,
-       and the trim legs are described in the DAC entry of the design notes.
+       every trim and range leg is steered into a dump, and the booster's
+       tail is held low while it is off. The trim-leg stacks still swing
+       below ground while VPT settles at power-up (open).
      - tests/test_ctrl.py (glitch at the rising edge), stress
    * - R28
      - Two instances of yb_bias shared a name, mirror legs made with m=
        shared one mismatch draw, and the stack's deep n-well junctions were
        not modelled.
      - minor
-     - See the DAC entry of the design notes. The stack's deep n-wells are
-       tied to VSTIM in the layout. The kit's pw2dn card still stops the
+     - Instance names are unique, and the mirror legs, base legs and booster
+       tail are separate instances. The binary trim weights stay copies made
+       with m, since their matching is of no concern (design notes). The
+       stack's deep n-wells are tied to VSTIM in the layout. The kit's pw2dn card still stops the
        operating point of a floating stack node even in reverse bias, and
        Magic does not extract these diodes, so they stay out of the netlist
        (listed in ``signoff/pending``).

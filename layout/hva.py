@@ -154,26 +154,22 @@ class Layout:
             "box": (pad_left, y - 0.9, x + total, drain_bar[1]),
         }
 
-    def tap_strip(self, x0, y0, x1, kind):
-        """A contacted tap 0.41 high with met1 over it (p in the substrate, n in a well)."""
-        y1 = y0 + 0.41
+    def tap(self, x0, y0, x1, y1, kind, met1_inset):
+        """A contacted tap with met1 over it (p in the substrate, n in a well)."""
         self.rect("tap", x0, y0, x1, y1)
         implant = "psdm" if kind == "p" else "nsdm"
         self.rect(implant, x0 - IMPLANT, y0 - IMPLANT, x1 + IMPLANT, y1 + IMPLANT)
         self.cuts("licon", x0 + 0.12, y0 + 0.12, x1 - 0.12, y1 - 0.12, 0.17, 0.17)
         self.rect("li", x0 + 0.04, y0 + 0.04, x1 - 0.04, y1 - 0.04)
         self.cuts("mcon", x0 + 0.12, y0 + 0.12, x1 - 0.12, y1 - 0.12, 0.17, 0.19)
-        self.rect("met1", x0 + 0.05, y0 + 0.03, x1 - 0.05, y1 - 0.03)
+        inset_x, inset_y = met1_inset
+        self.rect("met1", x0 + inset_x, y0 + inset_y, x1 - inset_x, y1 - inset_y)
+
+    def tap_strip(self, x0, y0, x1, kind):
+        self.tap(x0, y0, x1, y0 + 0.41, kind, (0.05, 0.03))
 
     def tap_column(self, x0, y0, y1, kind):
-        x1 = x0 + 0.41
-        self.rect("tap", x0, y0, x1, y1)
-        implant = "psdm" if kind == "p" else "nsdm"
-        self.rect(implant, x0 - IMPLANT, y0 - IMPLANT, x1 + IMPLANT, y1 + IMPLANT)
-        self.cuts("licon", x0 + 0.12, y0 + 0.12, x1 - 0.12, y1 - 0.12, 0.17, 0.17)
-        self.rect("li", x0 + 0.04, y0 + 0.04, x1 - 0.04, y1 - 0.04)
-        self.cuts("mcon", x0 + 0.12, y0 + 0.12, x1 - 0.12, y1 - 0.12, 0.17, 0.19)
-        self.rect("met1", x0 + 0.03, y0 + 0.05, x1 - 0.03, y1 - 0.05)
+        self.tap(x0, y0, x0 + 0.41, y1, kind, (0.03, 0.05))
 
     def deep_well(self, x0, y0, x1, y1):
         """Deep n-well with its n-well ring and n-tap ring; the met1 ring is returned."""

@@ -2,7 +2,6 @@
 # compliance.py  trimmed full scale into a 5 V load
 # ------------------------------------------------------------------------------
 import math
-import os
 import re
 import subprocess
 import sys
@@ -11,8 +10,8 @@ from pathlib import Path
 import numpy as np
 
 from yelbridge.post import Parser, emit, run_command
-from yelbridge.stress import (body_lines, expand, header_parameters, link_cosim, read_text,
-                              resolve, without_parameters)
+from yelbridge.stress import (body_lines, environment, expand, header_parameters, link_cosim,
+                              read_text, resolve, without_parameters)
 
 TARGET_A      = 504e-6
 SWING_V       = 5.0
@@ -136,13 +135,6 @@ def simulate(folder, name):
         raise ComplianceError(f"{name}: ngspice failed: "
                               f"{failures[0] if failures else 'status ' + str(status)}")
     return text
-
-
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise ComplianceError(f"{name} is not set")
-    return value
 
 
 def compliance(arguments):
