@@ -87,7 +87,7 @@ signoff: all
 	signoff run signoff/hva.toml
 	signoff run signoff/yelbridge.toml
 
-pulse: logic
+pulse: logic layout
 	signoff sim signoff/yelbridge.toml pulse_hi --corner tt
 
 # Block testbenches at the crossings of the supply and process ranges, outside CI

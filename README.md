@@ -73,20 +73,25 @@ cores, so it does not fit the 120-minute CI limit on a 2-core machine.
 ## 2. Set-up
 
 Two commands do all the set-up on a fresh machine of the project's kind, from the root of a clone.
-The first builds the logic netlist and runs the main pulse (pulse_hi) at the typical corner, printing
-its figures. The second builds everything, passes the tests and runs the whole sign-off.
+The first builds the logic's Icarus image and runs the main pulse (pulse_hi) at the typical corner,
+printing its figures. The second builds everything, passes the tests and runs the whole sign-off of
+both configurations (signoff/hva.toml, the drawn adapter alone, and signoff/yelbridge.toml, the
+channel).
 
 ```
 make pulse
 make check
 ```
 
-`make check` is what CI runs (`.ci/run` installs the packages first). The plots are made by
-`scripts/plot_pulse.py` from a pulse run's `pulse.txt`, with matplotlib installed. The sign-off needs
-these tools, which the machine provides: ngspice 45, Yosys with read_slang, Icarus Verilog, the SKY130 kit under `$PDK_ROOT`,
-and `signoff`, the project's sign-off command. Only a last line of `SIGNOFF PASS` from `signoff run`
-is signed off. `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`, which is
-the one list of what is not met or not built yet.
+`make check` is what CI runs (`.ci/run` installs the packages first, gdstk among them). `make
+crossings` runs the block testbenches at the crossings of the ranges (benches/crossings.toml), outside
+CI. The plots are made by `scripts/plot_pulse.py` from a pulse run's `pulse.txt`, with matplotlib
+installed, and doc/hva_layout.png by `make doc/hva_layout.png` with the klayout module of
+`$PYTHON_EXE`. The sign-off needs these tools, which the machine provides: ngspice 45 with XSPICE
+d_cosim, Icarus Verilog 13, Yosys with read_slang, Magic, Netgen, KLayout, the SKY130 kit under
+`$PDK_ROOT`, and `signoff`, the project's sign-off command. Only a last line of `SIGNOFF PASS` from
+`signoff run` is signed off. `SIGNOFF OPEN` means that every failing item is listed in
+`signoff/pending`, which is the one list of what is not met or not built yet.
 
 ## 3. Operation
 
