@@ -510,3 +510,59 @@ overflow of res_xhigh_po in hv_nonov_fast at the fourth crossing (design note
 3.20), which res_high_po removed. The handover band at ff_hot_passives_high
 reached +2.0% with the 45 kohm res_xhigh_po enable resistor, which the 105 kohm
 res_high_po part now holds to +1.75% at ff_hot.
+
+5. Attempts at missed limits
+============================
+
+The first attempt at each row below is the first whole sign-off (section 2).
+The second is the whole sign-off of this round, run by ``.ci/run`` in a clean
+clone of commit d47cae8 (adapter extracted, every other block schematic).
+
+5.1 main_function, charge_balance_hi, settle_lo, stress_hv_vgs, trim_lo
+-----------------------------------------------------------------------
+
+Met in the second attempt at every corner. PH_A at ff_hot delivers 243.6 uA
+(amp_error_pct 1.79%), since the logic no longer loses clocks. The charge
+mismatch of pulse_hi is 0.58, 0.76 and 0.51% at tt, ss_cold and ff_hot, and
+settle_lo is 0.87, 0.88 and 0.83 us. The largest Vgs of a g5v0d10v5 device in
+the stress run is 4.19 V (ss_cold), and trim_lo is at most 1.06% (ff_hot).
+
+5.2 settle_hi
+-------------
+
+Second attempt: 16.5, 16.4 and 16.4 us at tt, ss_cold and ff_hot. The current
+stays within 0.7% until the handover, about 14.5 us into PH_B_PASSIVE. While the
+anode electrode rises, the cathode node rises with it and its charge passes
+through the load, so I_load stands 1.3 to 1.6% high, and for about 0.3 us after
+the ground lets go it reaches 2.3% (tt) and 2.8% (ff_hot) above its final
+value. At ss_cold the DAC current first dips by 4.7% and then overshoots by
+4.6% around the ground release. A slower slew (a smaller slow sink in the anode)
+and a later ground release at ss_cold are the third attempt.
+
+5.3 stress_lv
+-------------
+
+Second attempt: 5.53 V (tt) and 5.32 V (ss_cold) on the trim-leg stacks of
+yb_bias about 3 us after VDD comes up. VPT settles from near VDD to its working
+level over about 10 us, because 1 uA discharges some 15 pF of trim-leg gates,
+and while it does, the inner nodes of the long stacks swing to -3.7 V. Those
+nodes carry almost no current, and the kit's xpart=0 charge split then moves
+their charge without conserving it; no path in the circuit can take them below
+ground. A slower VDD ramp (5 us instead of 1 us) gave the same -3.8 V (stress
+run cut at 30 us, tt). The booster tail (2.62 V at the ARM entry) and the
+comparator input pair (2.29 V) show the same effect. Among devices whose nodes
+are driven, the worst is the adapter's ground device: while REST discharges
+the load of the aborted 504 uA pulse, E0 sits at -0.42 V for about 7 us and the
+ground device holds 2.20 V from drain to gate for 9.6 us (tt). That is the
+case listed as hva-ground-vgs in ``signoff/pending``. The third attempt needs a
+start-up path that brings VPT to its working level with VDD, and a ground
+device whose gate drive or clamp keeps it under 1.98 V when it sources current.
+
+5.4 Load current before the pulse
+---------------------------------
+
+The pulse_hi plot of the same run shows about 35 uA through the load when the
+divider is restored (about 10.4 us, in RESET) and a tail of about 10 uA until
+PH_A starts, although both electrodes are grounded. The charge window opens
+0.5 us before PH_A and takes in about 5 pC of it, 0.1% of the phase charge. Its
+cause has not been looked into yet.

@@ -22,53 +22,75 @@ switch controls.
                                |
    IREF -> yb_bias (unit bias and trim, V_REG, V_DO, bias mirrors)
    yb_cmp (StrongARM at CLK) compares IBUS with V_DO, or TEST with VTRIM -> DROPOUT
-   yb_ctrl (rtl/yb_ctrl.sv, mapped to sky130_fd_sc_hd) -> yb_nonov -> switch enables
+   yb_ctrl (rtl/yb_ctrl.sv, co-simulated behind kit cells) -> yb_nonov -> switch enables
 ```
 
 ## 1. Results
 
-Every figure below comes from the schematic netlists (no block is drawn yet), with the control
-logic simulated as the kit's sky130_fd_sc_hd transistors. They were printed by one whole run of
-`signoff run signoff/yelbridge.toml` in a clean clone of commit 0854a70, at the corners of the
-locked limits (tt: 1.8 V, 27 C, VSTIM 6 V; ss_cold: 1.71 V, 0 C, VSTIM 5 V; ff_hot: 1.89 V, 70 C,
-VSTIM 7 V; stress at VSTIM 7 V at every corner). A row marked *open* is listed in `signoff/pending`.
+The figures below were printed by `.ci/run` in a clean clone of commit d47cae8 (`signoff run` of
+both configurations). The whole-channel testbenches simulate the extracted adapter (yb_hva, drawn
+by layout/hva.py, capacitance only) and every other block as its schematic, with the control logic
+co-simulated from its RTL behind kit cells. The block testbenches (trim, dnl, booster) simulate
+schematics only. The corners are those of the locked limits (tt: 1.8 V, 27 C, VSTIM 6 V; ss_cold:
+1.71 V, 0 C, VSTIM 5 V; ff_hot: 1.89 V, 70 C, VSTIM 7 V; stress at VSTIM 7 V at every corner). A
+row marked *open* is listed in `signoff/pending`.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| main_function_tt (pulse_hi amp_error_pct) | at most 10% | 3.04 | | | met |
-| main_function (pulse_hi amp_error_pct) | at most 10% | 3.04 | 4.56 | 23.1 | open |
-| charge_balance_lo (pulse_lo charge_mismatch_pct) | at most 1% | 0.75 | 0.024 | 0.28 | met |
-| charge_balance_hi (pulse_hi charge_mismatch_pct) | at most 1% | 2.55 | 12.9 | 14.9 | open |
-| settle_lo (pulse_lo settle_us) | at most 2 us | 2.41 | 2.56 | 4.26 | open |
-| settle_hi (pulse_hi settle_us) | at most 2 us | 19.5 | 9.29 | 19.5 | open |
-| overhead (pulse_hi overhead_ua) | at most 90 uA | 35.5 | | | met |
-| compliance (current_error_pct, VSTIM 6 V) | at most 2% | 0.005 | 0.004 | 0.015 | met |
-| stress_lv (lv_vmax_v) | at most 1.98 V | 6.20 | 6.15 | 7.01 | open |
-| stress_hv_vgs (hv_vgs_max_v) | at most 5.5 V | 5.12 | 4.75 | 5.52 | open |
-| stress_hv_vds (hv_vds_max_v) | at most 10.5 V | 7.56 | 7.73 | 7.14 | met |
-| trim_lo (fs_error_lo_pct) | at most 4% | 4.75 | 1.59 | 1.56 | open |
-| trim_hi (fs_error_hi_pct) | at most 4% | 0.57 | 0.64 | 1.43 | met |
-| dnl_lo, dnl_hi (worst of 30 samples at tt) | at most 0.8 LSB | 0.161, 0.134 | | | met |
-| booster_stability (phase_margin_deg) | at least 45 deg | 86.7 | 86.4 | 86.9 | met |
+| main_function (pulse_hi amp_error_pct) | at most 10% | 0.58 | 0.22 | 1.79 | met |
+| charge_balance_lo (pulse_lo charge_mismatch_pct) | at most 1% | 0.11 | 0.14 | 0.10 | met |
+| charge_balance_hi (pulse_hi charge_mismatch_pct) | at most 1% | 0.58 | 0.76 | 0.51 | met |
+| settle_lo (pulse_lo settle_us) | at most 2 us | 0.87 | 0.88 | 0.83 | met |
+| settle_hi (pulse_hi settle_us) | at most 2 us | 16.48 | 16.43 | 16.37 | open |
+| overhead (pulse_hi overhead_ua) | at most 90 uA | 41.7 | | | met |
+| compliance (current_error_pct, VSTIM 6 V) | at most 2% | 0.002 | 0.003 | 0.005 | met |
+| stress_lv (lv_vmax_v) | at most 1.98 V | 5.53 | 5.32 | 5.58 | open |
+| stress_hv_vgs (hv_vgs_max_v) | at most 5.5 V | 3.90 | 4.18 | 3.96 | met |
+| stress_hv_vds (hv_vds_max_v) | at most 10.5 V | 7.47 | 7.54 | 7.49 | met |
+| trim_lo (fs_error_lo_pct) | at most 4% | 0.43 to 1.06 over the corners | | | met |
+| trim_hi (fs_error_hi_pct) | at most 4% | 0.99 to 1.74 over the corners | | | met |
+| dnl_lo, dnl_hi (worst of 30 samples at tt) | at most 0.8 LSB | 0.52, 0.29 | | | met |
+| booster_stability (phase_margin_deg) | at least 45 deg | 86.8 | 86.6 | 87.0 | met |
+| hva_stress_lv (adapter alone, extracted, VSTIM 7 V) | at most 1.98 V | 1.852 | 1.884 | 1.936 | met |
 
-The untrimmed full-scale error is 0.15% (low range) and 0.57% (high range) at tt, 3.6% and 4.6% at
-ss_cold, and 4.3% and 3.6% at ff_hot. The stress run also prints the largest move of V_ON after
-power-up (0.28 V at tt and ss_cold, 0.04 V at ff_hot) and the highest bottom node of a stack (1.32 V at tt). The model,
-the logic benches and the OpenROAD flow are not built yet, so their rows are open. Of the stretch
-rows, charge_balance_lo_stretch reads 0.75% against 0.3% and compliance_stretch (VSTIM 5.7 V)
-reads 31.5% at ff_hot, 0.010% at tt and 0.005% at ss_cold.
+The compliance testbench first picks the trim code whose high-range full scale lies nearest 504 uA
+(codes 16, 16 and 18), then sets the load to 5.0 V over that current, so the swing reads 5.00 V at
+every corner, and no DROPOUT was set. The untrimmed full-scale error is 0.43% (low range) and 0.44%
+(high range) at tt, 4.35% and 0.02% at ss_cold, and 3.79% and 1.74% at ff_hot. Of the stretch rows,
+charge_balance_lo_stretch and compliance_stretch (VSTIM 5.7 V, 0.022% at most) are met and
+charge_balance_hi_stretch reads 0.76% against 0.3%. The stress run prints V_ON moving by 0.11 V at
+most after the restore (0.13 V at ff_hot), a bottom node at 1.26 V at most (1.50 V at ff_hot) and gate
+steps of 1.63, 1.57 and 1.59 V from the top while the electrode stands at 7.17 V (tt). The adapter
+alone passes DRC (KLayout and Magic) and LVS, and its planted layout fault is caught.
 
-The main pulse at the typical corner is shown in the following plots (pulse_hi, then pulse_lo), from
-the same run.
+The stress_lv figure is an artefact of the kit's charge model on trim-leg nodes that carry almost no
+current while VPT settles at power-up (design notes section 5). Beneath it the run shows a real case:
+the adapter's ground device holds 2.20 V while REST discharges an aborted 504 uA pulse, listed in
+`signoff/pending` as hva-ground-vgs. The pulse_hi and pulse_lo runs print a note that an operating
+point converged only through ngspice's transient fallback. The model, the logic testbenches, the
+OpenROAD flow, yb_trim and the datasheet are not built yet, so their rows are open.
+
+The CPU time of each run, with each ngspice on its own core of the same `.ci/run`, is listed in the
+following table. The sign-off of the channel took 50 minutes on 8 cores and the whole `.ci/run` 52
+minutes, with 318 minutes of CPU, so it misses the 30-minute aim and does not fit 100 minutes on 2
+cores (open as ci-time).
+
+| Testbench | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| pulse_hi (66.8 us) | 17.1 min | 15.6 min | 18.9 min |
+| pulse_lo (66.8 us) | 18.0 min | 17.1 min | 19.3 min |
+| compliance, VSTIM 6.0 V (trim sweep and 57.7 us) | 15.1 min | 13.0 min | 16.0 min |
+| compliance, VSTIM 5.7 V | 15.3 min | 13.5 min | 15.2 min |
+| stress (101.9 us, gear) | 36.1 min | 31.8 min | 33.7 min |
+| trim | 2.0 min | 2.0 min | 2.1 min |
+| dnl (30 samples at tt), booster | under 1 min each | | |
+
+The main pulse at the typical corner is shown in the following plots (pulse_hi, then pulse_lo), drawn
+by scripts/plot_pulse.py from the same run.
 
 ![pulse_hi at tt](doc/pulse_hi_tt.png)
 
 ![pulse_lo at tt](doc/pulse_lo_tt.png)
-
-A whole-channel transient costs 2.6 to 2.9 s of CPU per CLK cycle at tt with KLU (pulse_hi and
-pulse_lo: 2,360 s for 807 cycles; stress: 2,400 s for 915 cycles, each ngspice on its own core of
-the same run). The mapped logic is most of that cost. The whole sign-off took 73 minutes on 8
-cores, so it does not fit the 120-minute CI limit on a 2-core machine.
 
 ## 2. Set-up
 
