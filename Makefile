@@ -77,7 +77,7 @@ $(TABLES)/.done: $(wildcard sizing/*.py)
 # Tests and sign-off
 # ------------------------------------------------------------------------------
 
-.PHONY: pytest signoff pulse check crossings
+.PHONY: pytest signoff pulse check crossings leakage
 test: pytest
 
 pytest: logic
@@ -93,7 +93,12 @@ pulse: logic layout
 # Block testbenches at the crossings of the supply and process ranges, outside CI
 crossings: all
 	signoff sim benches/crossings.toml dnl booster trim dac_headroom hva hv_holdoff hv_handover hv_nonov hv_nonov_fast \
+	    --corner ss_cold_vstim_high,ff_hot_vdd_low,ff_hot_passives_high,ss_cold_passives_low \
 	    --samples 0 --out build/crossings
+
+# Gate drift of a blocking adapter with its divider floating for 2 s, outside CI
+leakage:
+	signoff sim benches/crossings.toml hva_leak --corner ff_hot --out build/leakage
 
 check: all pytest signoff
 	@echo "Open items (signoff/pending):"

@@ -566,3 +566,13 @@ divider is restored (about 10.4 us, in RESET) and a tail of about 10 uA until
 PH_A starts, although both electrodes are grounded. The charge window opens
 0.5 us before PH_A and takes in about 5 pC of it, 0.1% of the phase charge. Its
 cause has not been looked into yet.
+
+5.5 Divider leakage record
+--------------------------
+
+``make leakage`` runs benches/hva_leak.sp at ff_hot (schematic adapter, VSTIM
+7 V): the stack blocks with its electrode at VSTIM and the divider floats for
+2 s. The gate nodes drift by -6.55, -6.85 and -4.28 V/s (G4, G3, G2), almost all
+of it from the drain junctions of the reset switches (about 7 pA each), and the
+top device passes 1.98 V drain to source after 0.222 s and drain to gate after
+0.283 s. This sets the longest interval between restores stated in the README.
