@@ -576,3 +576,14 @@ cause has not been looked into yet.
 of it from the drain junctions of the reset switches (about 7 pA each), and the
 top device passes 1.98 V drain to source after 0.222 s and drain to gate after
 0.283 s. This sets the longest interval between restores stated in the README.
+
+5.6 Review of the change
+------------------------
+
+A reading of the whole change found VBN, the nfet bias that now crosses the
+channel to both adapters, both anodes and the clamp, without an estimated wire
+load. It now carries 150 fF in yb_channel, which was
+not in the sign-off run of the README; a 1 us pulse_hi window at tt ran with it.
+The hold-off bias (three pfet diodes from VSTIM over two nfet diodes) is drawn
+once in yb_clamp and once in each yb_anode. Sharing the clamp's copy needs a
+new port on yb_anode and a new hold-off run, and is left for the next round.

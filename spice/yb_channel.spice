@@ -44,5 +44,6 @@ cwe1   E1       VSS 100f
 cwlo   VSTIM_LO VSS 150f
 cwrg   RG       VSS 80f
 cwiref IREF     VSS 100f
+cwvbn  VBN      VSS 150f
 cwtest TEST     VSS 50f
 .ends yb_channel
