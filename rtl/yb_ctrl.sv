@@ -71,7 +71,7 @@ module yb_ctrl (
   localparam int BLANK_ACTIVE  = 20;   // decisions ignored after an active phase starts
   localparam int BLANK_PASSIVE = 7;    // decisions ignored after a passive phase starts
   localparam int FAST_SLEW     = 14;   // clocks of fast anode slew at a phase start
-  localparam int HANDOVER      = 8;    // clocks the ground path overlaps the anode
+  localparam int HANDOVER      = 10;   // clocks the ground path overlaps the anode
   localparam int AGE_MAX       = 255;
 
   // ------------------------------------------------------------------------------

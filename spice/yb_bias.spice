@@ -5,11 +5,11 @@
 + TL4 TL3 TL2 TL1 TL0 TH4 TH3 TH2 TH1 TH0 VBN
 
 * Reference
-* IREF of 5 uA into W/L = 10/16 behind 24 kohm of poly. Each 2/16 nfet on VBN
+* IREF of 5 uA into W/L = 10/16 behind 36 kohm of poly. Each 2/16 nfet on VBN
 * copies about 1 uA, and 32 um2 of gate at gm/ID 10.6 keeps every such copy
 * within about 1% (gmid nfet_01v8 tt L=8 id/W=5e-07, the nearest length in the
 * table). The drop across the resistor sets V_DO above V_REG.
-xrdo      IREF   VBN    VSS        sky130_fd_pr__res_high_po w=0.35 l=24
+xrdo      IREF   VBN    VSS        sky130_fd_pr__res_high_po w=0.35 l=36
 xref      VBN    VBN    VSS    VSS  sky130_fd_pr__nfet_01v8 w=10 l=16 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * Pfet reference
@@ -163,9 +163,11 @@ xfreg     VDD    VBN    VREG   VSS  sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 
 xsreg     VREG   VBN    VSS    VSS  sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * V_DO
-* A copy of the V_REG follower driven from IREF, so V_DO sits 5 uA x 24 kohm,
-* about 0.12 V, above V_REG. That covers the cascode Vdsat and the output switch
-* at 504 uA and keeps V_DO under the IBUS ceiling at every corner.
+* A copy of the V_REG follower driven from IREF, so V_DO sits 5 uA x 36 kohm,
+* about 0.16 V, above V_REG. That covers the cascode Vdsat and the output switch
+* at 504 uA, starts a passive handover early enough that the DAC keeps its
+* current while the ground path still holds the electrode, and keeps V_DO about
+* 0.1 V under the IBUS ceiling at ss_cold.
 xfdo      VDD    IREF   VDO    VSS  sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xsdo      VDO    VBN    VSS    VSS  sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends yb_bias

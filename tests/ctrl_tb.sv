@@ -27,7 +27,7 @@ module ctrl_tb;
   localparam int DWELL         = 136;
   localparam int BLANK_PASSIVE = 7;
   localparam int FAST          = 14;
-  localparam int OVERLAP       = 8;
+  localparam int OVERLAP       = 10;
 
   localparam logic [5:0] CODE_LO = 6'b100110;
   localparam logic [5:0] CODE_HI = 6'b011001;
