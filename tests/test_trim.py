@@ -148,34 +148,76 @@ def test_bits_msb_first():
         trim.bits_of(32, 5)
 
 
-def test_trial_deck_of_low_range():
-    text = trim.trial_deck(LOW, 16, 24, Path("/h.spice"), Path("/n.spice"))
+def test_decisions_follow_the_state_change():
+    times = trim.decision_times()
+    assert len(times) == 5
+    # STATE changes after falling edge 4, the search starts at rising edge 7 and
+    # decides at rising edges 71, 135, 199, 263 and 327
+    edges = [71, 135, 199, 263, 327]
+    for time, edge in zip(times, edges):
+        assert time == pytest.approx(edge * trim.CLOCK_PERIOD_S + 1e-9 - 10e-9)
+    assert trim.edge_time(4, False) == pytest.approx(4 * 73.746e-9 + 37.873e-9)
+
+
+def test_search_deck_of_low_range():
+    text = trim.search_deck(LOW, 16, Path("/h.spice"), Path("/n.spice"), "./logic.vvp")
     lines = text.splitlines()
-    assert lines[0].startswith("trim trial")
+    assert lines[0] == "trim search: low range, stored code 16"
     assert lines[1:3] == ['.include "/h.spice"', '.include "/n.spice"']
-    assert "rtrim source test 14300" in lines
-    assert "vot ot_drive 0 {vdd*1}" in lines and "voi oi_drive 0 {vdd*0}" in lines
-    assert "venl enl_drive 0 {vdd*1}" in lines and "venh enh_drive 0 {vdd*0}" in lines
-    assert "vbl0 bl0_drive 0 {vdd*1}" in lines and "vbh5 bh5_drive 0 {vdd*0}" in lines
-    assert "vcsel csel_drive 0 {vdd*1}" in lines and "vcsel_n csel_n_drive 0 {vdd*0}" in lines
+    assert "rtrim source test 14300" in lines and "vibus ibus 0 0.7" in lines
+    assert any('sim_args=["./logic.vvp"]' in line for line in lines)
+    assert "vrange range_drive 0 {vdd*0}" in lines
 
-    # 16 to 24 sets TL3 at the first falling clock edge and leaves TL4 set
-    assert "vtl4 tl4_drive 0 {vdd*1}" in lines
-    assert "vtl3 tl3_drive 0 pwl(0 {vdd*0} 3.6873e-08 {vdd*0} 3.8873e-08 {vdd*1})" in lines
-    assert "vth4 th4_drive 0 {vdd*1}" in lines and "vth0 th0_drive 0 {vdd*0}" in lines
+    # REST (0001) to TRIM_LO (1000) at falling edge 4, RST_N released at edge 2
+    change = 4 * 73.746e-9 + 37.873e-9
+    assert f"vst3 st3_drive 0 pwl(0 {{vdd*0}} {change - 1e-9:.6g} {{vdd*0}} " \
+           f"{change + 1e-9:.6g} {{vdd*1}})" in lines
+    assert f"vst0 st0_drive 0 pwl(0 {{vdd*1}} {change - 1e-9:.6g} {{vdd*1}} " \
+           f"{change + 1e-9:.6g} {{vdd*0}})" in lines
+    assert "vst2 st2_drive 0 {vdd*0}" in lines and "vst1 st1_drive 0 {vdd*0}" in lines
+
+    # the stored code 16 sits on both ranges' pins
+    assert "vsl4 sl4_drive 0 {vdd*1}" in lines and "vsl0 sl0_drive 0 {vdd*0}" in lines
+    assert "vsh4 sh4_drive 0 {vdd*1}" in lines
+
+    # the result is read from the low range's trim pins, the trials before each decision
+    stop = trim.decision_times()[-1] + 2 * trim.CLOCK_PERIOD_S
+    assert f"meas tran result4_v find v(tl4) at={stop:.6g}" in lines
+    assert f"meas tran result0_v find v(tl0) at={stop:.6g}" in lines
+    first = trim.decision_times()[0]
+    assert f"meas tran decision0_v find v(dropout) at={first:.6g}" in lines
+    assert f"meas tran trial0_4_v find v(tl4) at={first:.6g}" in lines
+    assert "option trtol=1" in lines and "optran 1 1 1 0 0 0" in lines
 
 
-def test_trial_deck_samples_the_last_two_decisions():
-    previous, stop = trim.trial_times()
-    last_edge = trim.DECISIONS * trim.CLOCK_PERIOD_S
-    assert previous < last_edge < stop < last_edge + trim.CLOCK_PERIOD_S
-    assert stop - last_edge > 40e-9
-    text = trim.trial_deck(HIGH, 8, 12, Path("/h.spice"), Path("/n.spice"))
-    assert f"meas tran drop_last_v find v(drop) at={stop:.6g}" in text
-    assert f"meas tran drop_previous_v find v(drop) at={previous:.6g}" in text
-    assert "rtrim source test 1790" in text
-    assert "optran 1 1 1 0 0 0" in text and "set num_threads=1" in text
-    assert "option trtol=1" in text
+def test_search_deck_of_high_range_reads_its_own_pins():
+    text = trim.search_deck(HIGH, 16, Path("/h.spice"), Path("/n.spice"), "./logic.vvp")
+    lines = text.splitlines()
+    assert "rtrim source test 1790" in lines and "vrange range_drive 0 {vdd*1}" in lines
+    # TRIM_HI is 1001
+    assert any(line.startswith("vst0 st0_drive 0 {vdd*1}") for line in lines)
+    assert any(line.startswith("meas tran result4_v find v(th4)") for line in lines)
+    assert not any("v(tl" in line for line in lines if line.startswith("meas"))
+
+
+def search_values(trials, result, done=1.8, supply=1.8):
+    """Measure values of a search whose decisions are (trial, high) pairs."""
+    values = {"supply_v": supply, "done_v": done}
+    for bit in range(5):
+        values[f"result{bit}_v"] = 1.8 * ((result >> bit) & 1)
+    for index, (trial, high) in enumerate(trials):
+        values[f"decision{index}_v"] = 1.8 * high
+        for bit in range(5):
+            values[f"trial{index}_{bit}_v"] = 1.8 * ((trial >> bit) & 1)
+    return values
+
+
+def test_code_of_reads_msb_first():
+    values = search_values([], 22)
+    assert trim.code_of(values, "result", 1.8) == 22
+    values["result2_v"] = 0.9
+    with pytest.raises(TrimError, match="no logic level"):
+        trim.code_of(values, "result", 1.8)
 
 
 def test_current_deck_of_high_range():
@@ -193,18 +235,24 @@ def test_current_deck_of_high_range():
 # ------------------------------------------------------------------------------
 
 def project(folder, gain_lo, gain_hi, netlist=None):
+    """Behavioural DAC path and kit cells under the real logic, whose Icarus
+    image the Makefile builds ahead of pytest."""
     header = folder / "header.spice"
     header.write_text(f".param vdd=1.8 gain_lo={gain_lo} gain_hi={gain_hi}\n")
+    if netlist is None:
+        netlist = folder / "cells.spice"
+        netlist.write_text("\n".join(path.read_text() for path in (
+            CASES / "trim_cells.spice", CASES / "trim_kit_cells.spice",
+            ROOT / "spice" / "yb_logic.spice")))
     environment = dict(os.environ)
-    environment.update(SIGNOFF_HEADER=str(header),
-                       SIGNOFF_NETLIST=str(netlist or CASES / "trim_cells.spice"),
+    environment.update(SIGNOFF_HEADER=str(header), SIGNOFF_NETLIST=str(netlist),
                        SIGNOFF_DIR=str(folder / "run"))
     return environment
 
 
-def run_command(environment):
-    return subprocess.run([sys.executable, "-m", "yelbridge.trim"], cwd=ROOT, env=environment,
-                          capture_output=True, text=True, timeout=300)
+def run_command(environment, cwd=ROOT):
+    return subprocess.run([sys.executable, "-m", "yelbridge.trim"], cwd=cwd, env=environment,
+                          capture_output=True, text=True, timeout=600)
 
 
 def figures_of(output):
@@ -232,16 +280,11 @@ def test_command_trims_both_ranges(tmp_path):
         "trim_code_lo":        23,
         "trim_code_hi":        10,
     }
-    decks = sorted(path.name for path in (tmp_path / "run").glob("trial_lo_*.sp"))
-    assert decks == ["trial_lo_16.sp", "trial_lo_20.sp", "trial_lo_22.sp",
-                     "trial_lo_23.sp", "trial_lo_24.sp"]
+    decks = sorted(path.name for path in (tmp_path / "run").glob("*.sp"))
+    assert decks == ["full_scale_hi_10.sp", "full_scale_hi_16.sp", "full_scale_lo_16.sp",
+                     "full_scale_lo_23.sp", "search_hi.sp", "search_lo.sp"]
     assert "low range trials 16 low, 24 high, 20 low, 22 low, 23 low" in result.stdout
-
-    # 24 to 20 clears TL3 and sets TL2
-    lines = (tmp_path / "run" / "trial_lo_20.sp").read_text().splitlines()
-    assert "vtl3 tl3_drive 0 pwl(0 {vdd*1} 3.6873e-08 {vdd*1} 3.8873e-08 {vdd*0})" in lines
-    assert "vtl2 tl2_drive 0 pwl(0 {vdd*0} 3.6873e-08 {vdd*0} 3.8873e-08 {vdd*1})" in lines
-    assert "vtl4 tl4_drive 0 {vdd*1}" in lines
+    assert "high range trials 16 high, 8 low, 12 high, 10 low, 11 high" in result.stdout
 
 
 def test_command_reaches_both_ends(tmp_path):
@@ -262,13 +305,47 @@ def test_command_without_netlist_variable_fails(tmp_path):
     assert " = " not in result.stdout
 
 
+def test_command_without_logic_image_fails(tmp_path):
+    (tmp_path / "root").mkdir()
+    environment = project(tmp_path, 1.0, 1.0)
+    environment["PYTHONPATH"] = str(ROOT)
+    result = run_command(environment, cwd=tmp_path / "root")
+    assert result.returncode != 0
+    assert "not built" in result.stderr
+    assert " = " not in result.stdout
+
+
 def test_command_fails_on_simulator_error(tmp_path):
-    netlist = tmp_path / "cells.spice"
+    netlist = tmp_path / "broken.spice"
     netlist.write_text((CASES / "trim_cells.spice").read_text().replace("yb_cmp", "yb_other"))
     result = run_command(project(tmp_path, 1.0, 1.0, netlist))
     assert result.returncode != 0
-    assert "trial_lo_16.sp" in result.stderr
+    assert "search_lo.sp" in result.stderr
     assert " = " not in result.stdout
+
+
+def test_search_must_be_a_successive_approximation():
+    trials = [(16, False), (24, True), (20, False), (22, False), (23, False)]
+    bench = trim.Bench(Path("."), Path("h"), Path("n"), "./logic.vvp")
+    assert bench_result(bench, search_values(trials, 23)) == (23, trials)
+
+    # a result that the decisions do not give, and a trial out of order
+    with pytest.raises(TrimError, match="not a successive approximation"):
+        bench_result(bench, search_values(trials, 22))
+    swapped = [(16, False), (20, True), (24, False), (22, False), (23, False)]
+    with pytest.raises(TrimError, match="not a successive approximation"):
+        bench_result(bench, search_values(swapped, 23))
+    with pytest.raises(TrimError, match="TRIM_DONE is low"):
+        bench_result(bench, search_values(trials, 23, done=0.0))
+
+
+def bench_result(bench, values):
+    original = trim.simulate
+    trim.simulate = lambda folder, name, text, names: {name: values[name] for name in names}
+    try:
+        return bench.run_search(LOW)
+    finally:
+        trim.simulate = original
 
 
 def fake_simulator(folder, environment, log, status=0):
@@ -281,12 +358,22 @@ def fake_simulator(folder, environment, log, status=0):
     return environment
 
 
+def search_log(values):
+    return "Circuit: trim search\n" + "".join(f"{name:<20}=  {value:.6e}\n"
+                                               for name, value in values.items())
+
+
+SEARCH_LOG = search_log(search_values([(16, False), (24, True), (20, False), (22, False),
+                                       (23, False)], 23))
+
+
 @pytest.mark.parametrize("log, status, message", [
-    (GOOD_LOG.replace("drop_last_v         =  4.100000e-06", "drop_last_v = ?"), 0, "garbled"),
-    (GOOD_LOG.replace("drop_last_v         =  4.100000e-06\n", ""), 0, "no value for drop_last_v"),
-    (GOOD_LOG.replace("4.100000e-06", "9.000000e-01"), 0, "no logic level"),
+    (SEARCH_LOG.replace("done_v              =  1.800000e+00", "done_v = ?"), 0, "garbled"),
+    (SEARCH_LOG.replace("done_v              =  1.800000e+00\n", ""), 0, "no value for done_v"),
+    (SEARCH_LOG.replace("done_v              =  1.800000e+00", "done_v = 0.9"), 0,
+     "no logic level"),
     ("", 0, "no value for supply_v"),
-    (GOOD_LOG, 1, "status 1"),
+    (SEARCH_LOG, 1, "status 1"),
 ])
 def test_command_fails_on_bad_simulator_output(tmp_path, log, status, message):
     environment = fake_simulator(tmp_path, project(tmp_path, 1.0, 1.0), log, status)

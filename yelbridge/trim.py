@@ -23,9 +23,12 @@ IBUS_V   = 0.7
 CLOCK_PERIOD_S = 73.746e-9
 CLOCK_HIGH_S   = 34.873e-9
 EDGE_S         = 2e-9
-DECISIONS      = 15
-SAMPLE_LEAD_S  = 5e-9
+RESET_EDGE     = 2
+TRIM_EDGE      = 4
+DECISION_EDGES = 64
+SAMPLE_LEAD_S  = 10e-9
 LOGIC_BAND     = 0.1
+LOGIC_IMAGE    = "build/logic/yb_logic.vvp"
 
 LOG_FAILURES = ("Error", "error:", "Timestep too small", "simulation(s) aborted",
                 "DC solution failed", "failed!", "Transient op started")
@@ -33,6 +36,10 @@ NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 TRIM_PINS   = {"lo": ("tl4", "tl3", "tl2", "tl1", "tl0"),
                "hi": ("th4", "th3", "th2", "th1", "th0")}
+STORED_PINS = {"lo": ("sl4", "sl3", "sl2", "sl1", "sl0"),
+               "hi": ("sh4", "sh3", "sh2", "sh1", "sh0")}
+STATE_CODES = {"lo": 8, "hi": 9}
+REST_CODE   = 1
 BIT_PINS    = {"lo": ("bl5", "bl4", "bl3", "bl2", "bl1", "bl0"),
                "hi": ("bh5", "bh4", "bh3", "bh2", "bh1", "bh0")}
 ENABLE_PINS = {"lo": "enl", "hi": "enh"}
@@ -48,10 +55,11 @@ class Range:
     title: str
     resistor: float
     ideal: float
+    select: int
 
 
-RANGES = (Range("lo", "low range", 14.3e3, 63e-6),
-          Range("hi", "high range", 1.79e3, 504e-6))
+RANGES = (Range("lo", "low range", 14.3e3, 63e-6, 0),
+          Range("hi", "high range", 1.79e3, 504e-6, 1))
 
 
 # ------------------------------------------------------------------------------
@@ -203,24 +211,126 @@ def deck(title, header, netlist, body, control):
     return "\n".join(lines)
 
 
-def trial_times():
-    last = DECISIONS * CLOCK_PERIOD_S
-    stop = last + CLOCK_PERIOD_S - SAMPLE_LEAD_S
-    return last - SAMPLE_LEAD_S, stop
+def edge_time(edge, rising):
+    """Middle of rising edge number edge, or of the falling edge that follows it."""
+    return edge * CLOCK_PERIOD_S + EDGE_S / 2 + (0 if rising else EDGE_S + CLOCK_HIGH_S)
 
 
-def trial_deck(span, trim_from, trim_to, header, netlist):
-    # The comparator regenerates within a few hundred ps. At the default trtol
-    # the step control resolves inputs within about 25 mV to the wrong side,
-    # so trtol is tightened to 1.
-    previous, stop = trial_times()
-    control = ["option trtol=1",
+def decision_times():
+    """Sample instants just before each of the search's decisions.
+
+    STATE changes after falling edge TRIM_EDGE, is sampled at the next rising
+    edge and accepted at the one after. The search starts one edge later and
+    decides every DECISION_EDGES edges from there.
+    """
+    start = TRIM_EDGE + 3
+    return [edge_time(start + DECISION_EDGES * (index + 1), True) - SAMPLE_LEAD_S
+            for index in range(TRIM_BITS)]
+
+
+def search_fixture(span, stored, image):
+    """Bias, DAC, booster and comparator of one range under the co-simulated
+    logic, which runs the search in the trim state of that range."""
+    state_change = edge_time(TRIM_EDGE, False)
+    reset_release = edge_time(RESET_EDGE, False)
+    trim_state = bits_of(STATE_CODES[span.name], 4)
+    rest_state = bits_of(REST_CODE, 4)
+    lines = ["* Supplies and reference",
+             "vvdd vdd 0 {vdd}",
+             "iiref 0 iref 5u",
+             "",
+             "* Logic models",
+             ".model yb_logic_adc adc_bridge (in_low={vdd/2} in_high={vdd/2} "
+             "rise_delay=10p fall_delay=10p)",
+             ".model yb_logic_dac dac_bridge (out_low=0 out_high={vdd} t_rise=50p t_fall=50p)",
+             f'.model yb_logic_rtl d_cosim (simulation="ivlng" sim_args=["{image}"] delay=0.3n)',
+             "",
+             "* Clock",
+             f"vclk clk_drive 0 pulse(0 {{vdd}} 0 {EDGE_S:.6g} {EDGE_S:.6g} "
+             f"{CLOCK_HIGH_S:.6g} {CLOCK_PERIOD_S:.6g})",
+             "rclk clk_drive clk 100",
+             "xclkbuf clk 0 0 vdd vdd clkb sky130_fd_sc_hd__clkbuf_4",
+             "",
+             "* Test pins",
+             f"vsource source 0 {SOURCE_V}",
+             f"rtrim source test {span.resistor:.6g}",
+             f"vvtrim vtrim 0 {VTRIM_V}",
+             f"vibus ibus 0 {IBUS_V}",
+             "",
+             "* Logic inputs"]
+    lines += [f"vrst_n rst_n_drive 0 pwl(0 0 {reset_release - EDGE_S / 2:.6g} 0 "
+              f"{reset_release + EDGE_S / 2:.6g} {{vdd}})",
+              "rrst_n rst_n_drive rst_n 100"]
+    for index, (before, after) in enumerate(zip(rest_state, trim_state)):
+        pin = f"st{3 - index}"
+        if before == after:
+            wave = f"{{vdd*{before}}}"
+        else:
+            wave = (f"pwl(0 {{vdd*{before}}} {state_change - EDGE_S / 2:.6g} {{vdd*{before}}} "
+                    f"{state_change + EDGE_S / 2:.6g} {{vdd*{after}}})")
+        lines += [f"v{pin} {pin}_drive 0 {wave}", f"r{pin} {pin}_drive {pin} 100"]
+    levels = {"range": span.select}
+    levels.update({f"code{bit}": 0 for bit in range(DAC_BITS)})
+    for name in ("lo", "hi"):
+        levels.update(zip(STORED_PINS[name], bits_of(stored, TRIM_BITS)))
+    for pin, level in levels.items():
+        lines += logic_pin(pin, level)
+
+    lines += ["",
+              "xlogic vdd 0 clkb rst_n st3 st2 st1 st0 range",
+              "+ code5 code4 code3 code2 code1 code0 drop",
+              "+ sl4 sl3 sl2 sl1 sl0 sh4 sh3 sh2 sh1 sh0",
+              "+ enl enh ben oi ot bl5 bl4 bl3 bl2 bl1 bl0 bh5 bh4 bh3 bh2 bh1 bh0",
+              "+ cen csel dropout tl4 tl3 tl2 tl1 tl0 th4 th3 th2 th1 th0 done yb_logic",
+              "xinben ben 0 0 vdd vdd ben_n sky130_fd_sc_hd__inv_1",
+              "xincsel csel 0 0 vdd vdd csel_n sky130_fd_sc_hd__inv_1",
+              "cdropout dropout 0 10f",
+              "",
+              "xbias vdd 0 iref vpt vpb vb_lo vb_hi vreg vdo enl enh",
+              "+ tl4 tl3 tl2 tl1 tl0 th4 th3 th2 th1 th0 vbn yb_bias",
+              "xdac ibus test 0 vb_lo vb_hi cg sum oi ot",
+              "+ bl5 bl4 bl3 bl2 bl1 bl0 bh5 bh4 bh3 bh2 bh1 bh0 yb_dac",
+              "xboost vdd 0 vpb vreg sum cg ben ben_n yb_booster",
+              "xcmp vdd 0 clkb cen csel csel_n ibus vdo test vtrim drop yb_cmp"]
+    return lines
+
+
+def search_deck(span, stored, header, netlist, image):
+    # The comparator regenerates within a few hundred ps. XSPICE would run the
+    # step control at the relaxed xtrtol of the whole-channel testbenches, which
+    # resolves inputs within about 25 mV to the wrong side, so trtol is 1 here.
+    times = decision_times()
+    stop = times[-1] + 2 * CLOCK_PERIOD_S
+    control = ["unset xtrtol",
+               "option trtol=1",
                f"tran 2n {stop:.6g}",
                f"meas tran supply_v find v(vdd) at={stop:.6g}",
-               f"meas tran drop_previous_v find v(drop) at={previous:.6g}",
-               f"meas tran drop_last_v find v(drop) at={stop:.6g}"]
-    title = f"trim trial: {span.title}, trim code {trim_from} to {trim_to}"
-    return deck(title, header, netlist, fixture(span, trim_from, trim_to, "test"), control)
+               f"meas tran done_v find v(done) at={stop:.6g}"]
+    # The search register of the range drives its trim pins until the state ends
+    control += [f"meas tran result{bit}_v find v({TRIM_PINS[span.name][TRIM_BITS - 1 - bit]}) "
+                f"at={stop:.6g}" for bit in reversed(range(TRIM_BITS))]
+    for index, time in enumerate(times):
+        control.append(f"meas tran decision{index}_v find v(dropout) at={time:.6g}")
+        control += [f"meas tran trial{index}_{bit}_v find v({TRIM_PINS[span.name][TRIM_BITS - 1 - bit]}) "
+                    f"at={time:.6g}" for bit in reversed(range(TRIM_BITS))]
+    title = f"trim search: {span.title}, stored code {stored}"
+    return deck(title, header, netlist, search_fixture(span, stored, image), control)
+
+
+def search_names():
+    names = ["supply_v", "done_v"] + [f"result{bit}_v" for bit in reversed(range(TRIM_BITS))]
+    for index in range(TRIM_BITS):
+        names.append(f"decision{index}_v")
+        names += [f"trial{index}_{bit}_v" for bit in reversed(range(TRIM_BITS))]
+    return names
+
+
+def code_of(values, prefix, supply):
+    code = 0
+    for bit in reversed(range(TRIM_BITS)):
+        name = f"{prefix}{bit}_v"
+        code |= int(logic_level(values[name], supply, name)) << bit
+    return code
 
 
 def current_deck(span, code, header, netlist):
@@ -254,26 +364,34 @@ def simulate(folder, name, text, names):
 
 
 class Bench:
-    def __init__(self, folder, header, netlist):
+    def __init__(self, folder, header, netlist, image):
         self.folder = folder
         self.header = header
         self.netlist = netlist
-        self.applied = NOMINAL_CODE
+        self.image = image
         self.notes = []
 
-    def too_high(self, span, code):
-        """Comparator verdict at code, stepping from the code of the previous
-        trial. DROP high means TEST below VTRIM."""
-        text = trial_deck(span, self.applied, code, self.header, self.netlist)
-        values = simulate(self.folder, f"trial_{span.name}_{code:02d}", text,
-                          ("supply_v", "drop_previous_v", "drop_last_v"))
-        self.applied = code
+    def run_search(self, span):
+        """The logic's search over the transistors. Its result must be the one
+        that successive approximation gives from the decisions it took."""
+        text = search_deck(span, NOMINAL_CODE, self.header, self.netlist, self.image)
+        values = simulate(self.folder, f"search_{span.name}", text, search_names())
         supply = values["supply_v"]
-        last = logic_level(values["drop_last_v"], supply, "DROP")
-        if logic_level(values["drop_previous_v"], supply, "DROP") != last:
-            self.notes.append(f"note: {span.title} code {code} decided differently "
-                              "in its last two decisions, the last one is used")
-        return last
+        if not logic_level(values["done_v"], supply, "TRIM_DONE"):
+            raise TrimError(f"{span.title}: TRIM_DONE is low after the search")
+        code = code_of(values, "result", supply)
+
+        trials = []
+        for index in range(TRIM_BITS):
+            trial = code_of(values, f"trial{index}_", supply)
+            high = logic_level(values[f"decision{index}_v"], supply, "DROPOUT")
+            trials.append((trial, high))
+        verdicts = dict(trials)
+        expected, expected_trials = search(lambda trial: verdicts.get(trial, None))
+        if expected_trials != trials or expected != code:
+            raise TrimError(f"{span.title}: the logic's trials {trials} and result {code} "
+                            "are not a successive approximation")
+        return code, trials
 
     def full_scale(self, span, code):
         text = current_deck(span, code, self.header, self.netlist)
@@ -282,8 +400,7 @@ class Bench:
         return values["full_scale_a"]
 
     def trim(self, span):
-        self.applied = NOMINAL_CODE
-        code, trials = search(lambda trial: self.too_high(span, trial))
+        code, trials = self.run_search(span)
         trimmed = self.full_scale(span, code)
         untrimmed = self.full_scale(span, NOMINAL_CODE)
 
@@ -320,7 +437,16 @@ def trim(arguments):
     folder = Path(environment("SIGNOFF_DIR")).resolve()
     folder.mkdir(parents=True, exist_ok=True)
 
-    bench = Bench(folder, header, netlist)
+    image = Path(LOGIC_IMAGE).resolve()
+    if not image.is_file():
+        raise TrimError(f"{image}: the logic's Icarus image is not built")
+    # ngspice lowers the case of a path in sim_args, so the image is linked
+    # into the run folder under a short lower-case name.
+    link = folder / "logic.vvp"
+    link.unlink(missing_ok=True)
+    link.symlink_to(image)
+
+    bench = Bench(folder, header, netlist, "./logic.vvp")
     figures = {}
     for span in RANGES:
         figures.update(bench.trim(span))
