@@ -23,15 +23,20 @@ LOGIC := build/logic
 .PHONY: logic test-logic
 all: logic
 
-logic: $(LOGIC)/yb_ctrl.vvp
+logic: $(LOGIC)/yb_ctrl.vvp $(LOGIC)/yb_logic.vvp
 
 # Icarus image of the logic for the d_cosim bridges of the whole-channel benches
 $(LOGIC)/yb_ctrl.vvp: rtl/yb_ctrl.sv benches/yb_ctrl_cosim.sv
 	mkdir -p $(@D)
 	$(IVERILOG) -g2012 -s yb_ctrl_cosim -o $@ benches/yb_ctrl_cosim.sv rtl/yb_ctrl.sv
 
+# The whole logic with the trim search, for the trim testbench
+$(LOGIC)/yb_logic.vvp: rtl/yb_logic.sv rtl/yb_ctrl.sv rtl/yb_trim.sv benches/yb_logic_cosim.sv
+	mkdir -p $(@D)
+	$(IVERILOG) -g2012 -s yb_logic_cosim -o $@ benches/yb_logic_cosim.sv rtl/yb_logic.sv rtl/yb_ctrl.sv rtl/yb_trim.sv
+
 test-logic:
-	$(PYTHON) -m pytest -q tests/test_ctrl.py
+	$(PYTHON) -m pytest -q tests/test_ctrl.py tests/test_logic.py
 
 # ------------------------------------------------------------------------------
 # Adapter layout
@@ -57,6 +62,34 @@ build/extracted/yb_hva_merged.spice: $(GDS)/yb_hva.gds spice/yb_hva.spice layout
 # The committed picture of the layout is made by this rule
 doc/hva_layout.png: $(GDS)/yb_hva.gds layout/plot_hva.py
 	$(PYTHON_EXE) layout/plot_hva.py $< $@
+
+# ------------------------------------------------------------------------------
+# Model records
+# ------------------------------------------------------------------------------
+
+RECORDS := build/model/records
+
+.PHONY: model-records
+
+# DNL, INL and trim yield of the model over 1,000 dies, outside CI. The unit
+# spread comes from 30 mismatch samples of separate unit devices at tt, and the
+# model's parameters from its block runs at each corner.
+$(RECORDS)/records.toml: signoff/yelbridge.toml
+	mkdir -p $(@D)
+	sed '/^# Benches/,$$d' signoff/yelbridge.toml > $@
+	printf '[[bench]]\nname = "model_units"\ndeck = "benches/model_units.sp"\n\n' >> $@
+	printf '[[bench]]\nname = "model_blocks"\ncommand = "$(PYTHON) -m yelbridge.model_bench --blocks-only"\n' >> $@
+	printf 'cell = ["yb_bias", "yb_dac", "yb_booster", "yb_hva", "yb_anode", "yb_clamp", "yb_cmp", "yb_nonov", "yb_ctrl",\n' >> $@
+	printf '        "sky130_fd_sc_hd__clkbuf_4", "sky130_fd_sc_hd__buf_1", "sky130_fd_sc_hd__inv_1"]\nminutes = 30\n' >> $@
+
+model-records: $(RECORDS)/records.toml layout
+	signoff sim $< model_units --corner tt --samples 30 -j 2 --out $(RECORDS)/units
+	for corner in tt ss_cold ff_hot; do \
+	    signoff sim $< model_blocks --corner $$corner -j 1 --out $(RECORDS)/blocks_$$corner || exit 1; \
+	    $(PYTHON) scripts/model_records.py \
+	        --parameters $(RECORDS)/blocks_$$corner/spec/model_blocks/$$corner/model_parameters.json \
+	        --units $(RECORDS)/units/spec/model_units/tt_sample_*/model_units.txt --out $(RECORDS)/$$corner || exit 1; \
+	done
 
 # ------------------------------------------------------------------------------
 # Sizing tables

@@ -45,5 +45,11 @@ let ratio  = -1e6 * i(vibus) / full_scale_ua
 meas dc ibus_1pct_v when ratio=0.99 rise=1
 let dropout_margin_v = vdo_v - ibus_1pct_v
 print full_scale_ua vreg_v vdo_v dropout_margin_v
+
+* Output characteristic for the datasheet
+let ibus_ua = -1e6 * i(vibus)
+set wr_singlescale
+set wr_vecnames
+wrdata headroom.txt ibus_ua
 .endc
 .end

@@ -276,8 +276,7 @@ covering runs are in the README and, where a row is still unmet, in
 ============================================
 
 A second reading of the plan and the specification gave six cases. Those that
-held for the design are listed below. Case P3 concerns the trim logic, which is
-not built yet, and its rule stands in ``signoff/pending``.
+held for the design are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -328,3 +327,75 @@ not built yet, and its rule stands in ``signoff/pending``.
        lies nearest 504 uA, then sets the load to 5.0 V over that current,
        and prints the swing.
      - compliance at every corner
+   * - P3
+     - Production trim would be lost at a power cycle if the search
+       registers replaced the TRIM pins, and an implant has no test resistor
+       to search again.
+     - trim lost in the field
+     - TRIM_LO and TRIM_HI stay inputs that set the DAC outside the trim
+       states. yb_trim acts only in TRIM_LO and TRIM_HI, and its result
+       leaves on TRIM_Q (with TRIM_DONE) for the SoC to store.
+     - logic_tb (pins take the trim back after a search and after RST_N),
+       trim
+
+4. Findings of the last round
+=============================
+
+The model, the trim logic and the flow brought the findings below. None of
+them changes a locked limit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 26 10 35 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix as built, or the reason for none
+     - Covered by
+   * - F1
+     - The DAC's cascode gate is not held while the DAC is biased with its
+       output open (ARM and GAP). In pulse_hi at tt it stood at 1.08 V at the
+       end of ARM and 0.39 V at the end of GAP, so each phase start loses a
+       charge that depends on the time spent there (about 35 pC at PH_A, 0.7%
+       of the phase charge).
+     - charge balance and model accuracy
+     - None yet. The charge-balance rows are met with it, and the model
+       measures the phase-start charge in its own block run. Holding the
+       cascode gate at its working level in ARM and GAP would remove it.
+     - model (phase-start charge), charge_balance_hi
+   * - F2
+     - The 44 dummy MIM units of the drawn adapter have both plates joined
+       and tied to nothing, so each is a floating metal net in the
+       extraction. The operating point of every whole-channel testbench
+       fails on one of them (net_95_86_51_m3), and ngspice falls back to its
+       transient operating point.
+     - simulation trust, floating node in the IP
+     - None yet. The benches start in REST and RESET, and every figure is
+       taken after the dividers are restored. Tying the dummies to VSS in
+       layout/hva.py removes the net.
+     - pulse_hi and pulse_lo logs (transient fallback note)
+   * - F3
+     - The low-range unit spread is 2.37% of a unit in 30 mismatch samples of
+       separate unit devices (tt), above the 1.5% budget of yb_dac.
+     - budget missed
+     - None. The DNL rows are met (0.52 LSB worst of 30 samples), and the
+       model gives 0.68 LSB at worst over 1,000 dies.
+     - dnl, make model-records
+   * - F4
+     - The 2 ns input edge of the testbenches exceeds the 1.5 ns
+       max_transition of sky130_fd_sc_hd, so the flow extrapolates the delays
+       of the input buffers.
+     - logic timing
+     - The datasheet asks for logic edges of 1.5 ns or less. The slack rows
+       are met with the 2 ns transition (13.8 ns setup, 0.12 ns hold).
+     - logic_flow
+   * - F5
+     - One d_cosim image of the whole logic with 45 outputs stalled the
+       transient at its first step, and with the outputs in two vectors ran
+       about a hundred times slower than yb_ctrl's 29 outputs.
+     - trim testbench time
+     - The trim testbench's wrapper passes only the 31 outputs that it loads.
+       TRIM_Q is read through TL and TH, which carry the search register
+       until the trim state ends.
+     - trim

@@ -106,8 +106,9 @@ make check
 ```
 
 `make check` is what CI runs (`.ci/run` installs the packages first, gdstk among them). `make
-crossings` runs the block testbenches at the crossings of the ranges (benches/crossings.toml), outside
-CI. The plots are made by `scripts/plot_pulse.py` from a pulse run's `pulse.txt`, with matplotlib
+crossings` runs the block testbenches at the crossings of the ranges (benches/crossings.toml), `make
+leakage` the divider's leakage record and `make model-records` the model's DNL, INL and trim-yield
+records over 1,000 dies, all outside CI. The plots are made by `scripts/plot_pulse.py` from a pulse run's `pulse.txt`, with matplotlib
 installed, and doc/hva_layout.png by `make doc/hva_layout.png` with the klayout module of
 `$PYTHON_EXE`. The sign-off needs these tools, which the machine provides: ngspice 45 with XSPICE
 d_cosim, Icarus Verilog 13, Yosys with read_slang, Magic, Netgen, KLayout, the SKY130 kit under
@@ -162,11 +163,14 @@ without limit.
 |---|---|
 | spice/ | one hand-written subcircuit a block, and the top cell yb_channel |
 | rtl/yb_ctrl.sv | state register, decoder, restore dwell, DROPOUT filter and handover |
+| rtl/yb_trim.sv | successive-approximation trim search with one register per range |
+| rtl/yb_logic.sv | the one top of the logic, yb_ctrl and yb_trim |
+| flow/ | settings and constraints of the stock OpenROAD flow (scripts/logic_flow.py runs it) |
 | layout/ | the gdstk script that draws yb_hva, and the script of its picture (doc/hva_layout.png) |
-| benches/ | ngspice testbenches, the d_cosim wrapper of the logic, and the crossing configuration |
-| yelbridge/ | measurement code (charge, settling, stress scan, DNL), the trim search and the compliance command |
+| benches/ | ngspice testbenches, the d_cosim wrappers of the logic, the model's block runs and the crossing configuration |
+| yelbridge/ | measurement code (charge, settling, stress scan, DNL), the model and its testbench, the trim, compliance and logic commands |
 | sizing/ | gm/ID and delay tables built from ngspice sweeps into build/sizing |
-| scripts/ | Yosys script of the logic and the README plot |
+| scripts/ | Yosys script of the logic, the flow script, the model's records and the datasheet plots and table |
 | tests/ | pytest tests, the logic testbench, test inputs (cases/) and planted faults (faults/) |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
-| doc/ | design review table, design notes and plots |
+| doc/ | datasheet, design review table, design notes and plots |
