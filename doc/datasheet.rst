@@ -319,8 +319,9 @@ is listed in signoff/pending.
 .. include:: results_table.rst
 
 The model's records over 1,000 dies in each range are listed in the following
-table (make model-records, model with parameters from block runs at each
-corner and the unit spread of 30 mismatch samples at tt).
+table (make model-records at commit 67ef225, model with parameters from block
+runs at each corner and the unit spread of 30 mismatch samples of separate
+unit devices at tt, schematic).
 
 .. list-table::
    :header-rows: 1
@@ -359,7 +360,7 @@ The unit spread behind these records is 2.37% (low range) and 1.30% (high
 range) of one unit. The comparator offset in the trim yield is the 3 mV budget
 of yb_cmp, not a measured value. The model estimates the current noise of the
 DAC output at code 31 from .noise as 220 nA rms from 50 kHz to 100 MHz, about
-2.4 pC of charge spread in a 20 us phase (tt). This is an estimate, because
+2.4 pC of charge spread in a 20 us phase (model bench at tt, whole sign-off). This is an estimate, because
 ngspice has no periodic noise analysis and its devices are silent in
 transient.
 
@@ -401,10 +402,11 @@ deep n-well, and the common-centroid MIM divider with its dummies.
   then charges the load without limit.
 - The dividers float between restores and must be restored at least every
   0.2 s (section 4.3).
-- settle_hi is not met at every corner. In the passive handover the cathode's
+- settle_hi is met at ss_cold only. In the passive handover the cathode's
   node capacitance (about 2.3 pF) moves with the electrode, and its charge
-  passes through the load, so I_load stands up to about 2% high while the
-  anode electrode rises. The charge stays within the charge-balance row.
+  passes through the load, so I_load stands 1.2 to 2.2% high while the anode
+  electrode rises (15.97 us at tt and 15.71 us at ff_hot). The charge stays
+  within the charge-balance row.
 - stress_lv is not met. The largest figures come from nodes inside long
   device stacks of yb_bias that carry no current while VPT settles after a
   fast VDD ramp, where the kit's charge model (xpart=0) moves charge that no
@@ -415,7 +417,7 @@ deep n-well, and the common-centroid MIM divider with its dummies.
   point and Magic does not extract them.
 - The cascode gate of the DAC is not held while the DAC is biased with its
   output open (ARM and GAP), so each phase start loses a charge that depends
-  on the time spent there (about 35 pC at PH_A in pulse_hi at tt).
+  on the time spent there (about 42 pC at PH_A in pulse_hi at tt, model block run).
 
 8. Sources of the figures
 =========================
@@ -435,9 +437,10 @@ in the following table.
      - scripts/plot_datasheet.py from the pulse_hi and pulse_lo data of that
        same run at tt
    * - linearity.png
-     - scripts/plot_datasheet.py from make model-records
+     - scripts/plot_datasheet.py from make model-records at commit 67ef225
    * - headroom.png
      - scripts/plot_datasheet.py from benches/dac_headroom.sp at the three
-       corners (signoff sim, schematic)
+       corners (signoff sim with the channel's library at commit 67ef225,
+       schematic)
    * - hva_layout.png
      - make doc/hva_layout.png

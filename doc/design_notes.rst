@@ -124,7 +124,7 @@ each of them. Its figures are listed in ``signoff/pending`` and in the README.
 ----------------------------
 
 At tt, PH_B_PASSIVE held 246.3 uA until about 48.5 us. From there to the end of
-the phase the load current shows spikes of up to 900 uA (doc/pulse_hi_tt.png)
+the phase the load current shows spikes of up to 900 uA (pulse_hi plot of that run)
 instead of one smooth handover, and between them it stands near 249.3 uA. The
 spikes pull the phase mean down by 6 uA, which leaves the settled part 3.7%
 away from it (settle_us 19.5 us) and loses about 140 pC of the phase charge
@@ -539,6 +539,41 @@ value. At ss_cold the DAC current first dips by 4.7% and then overshoots by
 4.6% around the ground release. A slower slew (a smaller slow sink in the anode)
 and a later ground release at ss_cold are the third attempt.
 
+Third attempt: the handover was moved and slowed in three variants, each run
+as pulse_hi at the three corners (signoff sim, extracted adapter, every other
+block schematic). V_DO was raised from 0.41 to 0.46 V at tt (0.46 V at ss_cold,
+0.47 V at ff_hot, 0.10 V under the IBUS ceiling at ss_cold) by 36 kohm in place
+of 24 kohm in yb_bias, so the DAC keeps its current while the ground path still
+holds the electrode, and the ground overlap grew from 8 to 10 clocks. The
+variants and their settle_us at tt, ss_cold and ff_hot are listed in the
+following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Variant
+     - settle_us
+     - charge_mismatch_pct
+   * - A: slow sink 1.1/16, overlap 10
+     - 0.65, 16.54, 15.75
+     - 0.70, 1.09, 0.60
+   * - B: slow sink 1.5/16, overlap 10
+     - 15.97, 0.63, 15.71
+     - 0.52, 0.64, 0.45
+   * - C: slow sink 1.25/16, overlap 12
+     - 0.64, 15.97, 15.68
+     - 0.63, 0.76, 0.52
+
+A slower slew keeps the cathode's node current within 2% at tt, but at ss_cold
+the anode then conducts too late, the electrode dips when the ground lets go,
+and I_load falls by up to 12% (variant A). At ff_hot every variant peaks 2.1 to
+2.2% above the final current just after the ground lets go. Variant B is
+built, because it gives the lowest charge mismatch at every corner and meets
+settle_hi at ss_cold. The row stays open with these figures. The hv_handover
+block testbench with an ideal DAC had shown bands of 0.6 to 1.3% for the same
+changes, so the excess in the channel comes from the real DAC and the extracted
+adapter's node capacitance (the model measures 2.29 pF on the cathode).
+
 5.3 stress_lv
 -------------
 
@@ -557,6 +592,19 @@ ground device holds 2.20 V from drain to gate for 9.6 us (tt). That is the
 case listed as hva-ground-vgs in ``signoff/pending``. The third attempt needs a
 start-up path that brings VPT to its working level with VDD, and a ground
 device whose gate drive or clamp keeps it under 1.98 V when it sources current.
+
+Third attempt: two changes aimed at the trim-leg nodes, each tried on a stress
+run cut at 33 us at tt and VSTIM 7 V (signoff sim of the stress command,
+extracted adapter). A start-up pull-down on VPT (a 1/1 nfet gated by a 1 pF MIM
+from VDD discharged by 0.25 uA) drove VPT low during the VDD ramp, and the
+stack nodes then swung further: 9.47 V on xhs3 and xht3b at 20.85 us, so it
+was removed. One 0.42/80 (low range) or 0.42/40 (high range) pfet per trim leg
+would leave no inner node, but the continuous model set of the sign-off takes
+no pfet_01v8 longer than 20 um ("could not find a valid modelname", while the
+binned kit library accepts it), so the stacks stay. The row stays open with
+the second attempt's figures. The artefact needs a leg whose nodes carry
+current at every instant, for example legs biased from a separate diode that
+settles with VDD, which is left for the next round.
 
 5.4 Load current before the pulse
 ---------------------------------
@@ -587,3 +635,111 @@ not in the sign-off run of the README; a 1 us pulse_hi window at tt ran with it.
 The hold-off bias (three pfet diodes from VSTIM over two nfet diodes) is drawn
 once in yb_clamp and once in each yb_anode. Sharing the clamp's copy needs a
 new port on yb_anode and a new hold-off run, and is left for the next round.
+
+5.7 Sign-off time
+-----------------
+
+The whole sign-off of the channel took 50 minutes on 8 cores in the second
+round and 54 minutes in this one (``.ci/run`` 56 minutes, 394 minutes of CPU),
+against the 30-minute aim. The model's transistor pulse (15 to 16 minutes a
+corner) and the trim search in the logic (17 to 18 minutes a corner) came in
+this round, while the channel's own runs kept their cost. Eighteen
+whole-channel transients of 12 to 34 minutes each cannot fit 30 minutes on 8
+cores, so the aim needs a cheaper transient (fewer devices in the adapter's
+extraction, or a shorter stress run), and stays open as ci-time.
+
+6. Logic, trim, model and flow
+==============================
+
+6.1 Trim search in the logic
+----------------------------
+
+The trim testbench now runs the search in rtl/yb_trim.sv, co-simulated with
+yb_ctrl as one image of rtl/yb_logic.sv, on the transistors of yb_bias, yb_dac,
+yb_booster and yb_cmp. The command reads the trial codes and decisions before
+each of the five decisions, checks that they form a successive approximation,
+and then measures the full-scale current at the code found with IBUS held at
+0.7 V. At tt it found codes 16 and 16 (0.43% and 0.44%), as the Python search
+had (trim, schematic, signoff sim). Three traps were met:
+
+- One image with all 45 outputs in one vector stalled the transient at its
+  first step. With the outputs in two vectors it ran, but about a hundred
+  times slower than yb_ctrl's 29 outputs (0.4 us in 5 minutes). The wrapper
+  now passes the 31 outputs that the testbench loads, and the result is read
+  from TL or TH, which carry the search register until the trim state ends.
+- Two ivlng images in one ngspice do not work: the second stops with "This VVP
+  simulation has already run and can not be reused".
+- The search takes 330 clocks a range at trtol=1, so the trim testbench costs
+  17 to 18 minutes a corner in the whole sign-off against 2 minutes for the
+  Python search of 15-clock trials.
+
+6.2 Logic testbench
+-------------------
+
+tests/logic_tb.sv drives yb_logic against a model of the analog side in
+Verilog. The DAC full scale is I_FS = I_ideal (1 + e) (1 + 0.0097 (trim - 16)),
+TEST is 1.5 V - I R_T, and the comparator decides on the rising clock edge.
+With e = -0.077 in the low range and +0.065 in the high range the search must
+land on codes 24 and 9, change its trial exactly every 64 clocks and raise
+TRIM_DONE at clock 321. It made 2,238 checks with no failure, and the reset
+test found no unknown output bit in 832 samples (Icarus). A first cut let one
+mutation through, a restarted search that kept its old done flag, because
+every search it interrupted had passed its first decision. A search left within
+its first 64 clocks after a completed one now catches it. The planted logic
+fault inverts the sense of the trim decision and was caught with 872 failures.
+
+6.3 OpenROAD flow
+-----------------
+
+scripts/logic_flow.py runs the stock flow on yb_logic for sky130hd with the
+slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners, which
+bracket the channel's range, a 5% derate (early 0.95, late 1.05) and a 2 ns
+input transition. It gave 13.76 ns of setup slack (slow, DROP into the
+falling-edge register), 0.12 ns of hold slack (fast) and no routing violation,
+in about 5 minutes on 2 cores. The traps were these:
+
+- With the default 1 um core margin, 11 met3 spacing violations were left next
+  to the last met4 strap's via stack, and detailed routing still exited 0. A
+  4 um margin removed them, and the script counts violations from the routing
+  DRC report and checks them against the router's own count.
+- The flow takes ABC's clock period from the first SDC line that holds the
+  period option, comments included, and a comment gave it a word without any
+  error. The comment was reworded, and the script fails when the period it
+  took is not a number.
+- The removal check of the DROP register against RST_N missed by 0.18 ns at
+  the fast corner, because RST_N is released on that register's own falling
+  edge. One delay cell fixed it.
+
+6.4 Model
+---------
+
+yelbridge/model.py takes its parameters from three block runs at the corner
+(benches/model_dac.sp, model_phase.sp and model_noise.sp, about 2 minutes of
+CPU) and predicts the two phase charges of pulse_hi. Against the transistor
+pulse of the same run it was within 0.83, 1.32 and 0.76% at tt, ss_cold and
+ff_hot (model bench, whole sign-off of commit 67ef225). The failures met while
+building it were these:
+
+- The noise deck stopped with "ac input not found", because IREF had no AC
+  value.
+- The first handover ramp of the phase deck lifted the cathode to VSTIM plus
+  the load voltage, which forward-biased the anode pfet's drain and drew 31 mA.
+  The ramp now ends at VSTIM.
+- The first phase deck raised the cathode in 0.7 us, while the channel's anode
+  rises 6 V in about 0.35 us with its fast slew. The cathode now follows a real
+  anode switched on with the 14-clock fast slew.
+- signoff sim keeps only the last corner under one output folder, so the model
+  records give each corner its own folder.
+
+The largest model error is the phase-start charge, which depends on where the
+DAC's cascode gate has drifted in ARM and GAP (review finding F1).
+
+6.5 Second circuit fault
+------------------------
+
+tests/faults/dac_low_bit3_unit_width.patch draws the eight units of the low
+range's bit 3 at 0.6 um. The model's unit current of that bit moves from 0.99
+to 1.18 uA (model block runs at tt, schematic), and dnl_lo reads 1.34 to
+1.85 LSB over the 30 samples, so the fault is caught by dnl_lo (fault run of a
+private configuration, 576 s on 2 cores).
+

@@ -357,8 +357,8 @@ them changes a locked limit.
      - The DAC's cascode gate is not held while the DAC is biased with its
        output open (ARM and GAP). In pulse_hi at tt it stood at 1.08 V at the
        end of ARM and 0.39 V at the end of GAP, so each phase start loses a
-       charge that depends on the time spent there (about 35 pC at PH_A, 0.7%
-       of the phase charge).
+       charge that depends on the time spent there (about 42 pC at PH_A, 0.85%
+       of the phase charge, in the model's block run at tt).
      - charge balance and model accuracy
      - None yet. The charge-balance rows are met with it, and the model
        measures the phase-start charge in its own block run. Holding the

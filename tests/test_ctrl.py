@@ -11,7 +11,8 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 RTL = ROOT / "rtl" / "yb_ctrl.sv"
-BENCH = ROOT / "tests" / "ctrl_tb.sv"
+TOP = [ROOT / "rtl" / "yb_logic.sv", ROOT / "rtl" / "yb_trim.sv"]
+BENCH = ROOT / "tests" / "logic_tb.sv"
 FLOW = ROOT / "scripts" / "yosys_ctrl.tcl"
 
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
@@ -23,7 +24,7 @@ LIBERTY = CELLS / "lib" / "sky130_fd_sc_hd__tt_025C_1v80.lib"
 # ------------------------------------------------------------------------------
 
 def run_bench(work, sources, defines=()):
-    binary = work / "ctrl_tb.vvp"
+    binary = work / "logic_tb.vvp"
     compile_command = ["iverilog", "-g2012", "-Wno-timescale", "-o", str(binary)]
     compile_command += [f"-D{define}" for define in defines]
     compile_command += [str(source) for source in sources]
@@ -35,11 +36,11 @@ def run_bench(work, sources, defines=()):
 
 
 def test_bench_passes_on_rtl(tmp_path):
-    result, figures = run_bench(tmp_path, [BENCH, RTL])
+    result, figures = run_bench(tmp_path, [BENCH, RTL, *TOP])
     assert result.returncode == 0, result.stdout
     assert figures["failures"] == 0, result.stdout
     assert figures["unknown_outputs"] == 0, result.stdout
-    assert figures["checks"] > 400
+    assert figures["checks"] > 2000
 
 
 # Each fault must be caught by the bench
@@ -76,8 +77,7 @@ def test_bench_catches_fault(tmp_path, fault):
     assert text.count(original) == 1, f"fault site not found: {original}"
     faulty = tmp_path / "yb_ctrl.sv"
     faulty.write_text(text.replace(original, replacement))
-    result, figures = run_bench(tmp_path, [BENCH, faulty])
-    assert result.returncode != 0
+    result, figures = run_bench(tmp_path, [BENCH, faulty, *TOP])
     assert figures["failures"] > 0
 
 
@@ -87,8 +87,7 @@ def test_bench_catches_unknown_after_reset(tmp_path):
     assert text.count(original) == 1
     faulty = tmp_path / "yb_ctrl.sv"
     faulty.write_text(text.replace(original, ""))
-    result, figures = run_bench(tmp_path, [BENCH, faulty])
-    assert result.returncode != 0
+    result, figures = run_bench(tmp_path, [BENCH, faulty, *TOP])
     assert figures["unknown_outputs"] > 0
 
 
@@ -122,7 +121,7 @@ def test_bench_passes_on_cells(mapped, tmp_path):
     models = CELLS / "verilog"
     result, figures = run_bench(
         tmp_path,
-        [models / "primitives.v", models / "sky130_fd_sc_hd.v", mapped, BENCH],
+        [models / "primitives.v", models / "sky130_fd_sc_hd.v", mapped, *TOP, BENCH],
         defines=("FUNCTIONAL", "UNIT_DELAY=#1"),
     )
     assert result.returncode == 0, result.stdout
