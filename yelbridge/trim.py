@@ -182,14 +182,17 @@ def fixture(span, trim_from, trim_to, output):
     for pin, level, after in zip(TRIM_PINS[span.name], bits_of(trim_from, TRIM_BITS),
                                  bits_of(trim_to, TRIM_BITS)):
         lines += logic_pin(pin, level, after)
-    lines += ["",
-              "xbias vdd 0 iref vpt vpb vb_lo vb_hi vreg vdo enl enh",
-              "+ tl4 tl3 tl2 tl1 tl0 th4 th3 th2 th1 th0 vbn yb_bias",
-              "xdac ibus test 0 vb_lo vb_hi cg sum oi ot",
-              "+ bl5 bl4 bl3 bl2 bl1 bl0 bh5 bh4 bh3 bh2 bh1 bh0 yb_dac",
-              "xboost vdd 0 vpb vreg sum cg ben ben_n yb_booster",
-              "xcmp vdd 0 clk cen csel csel_n ibus vdo test vtrim drop yb_cmp"]
-    return lines
+    return lines + dac_path("clk")
+
+
+def dac_path(clock):
+    return ["",
+            "xbias vdd 0 iref vpt vpb vb_lo vb_hi vreg vdo enl enh",
+            "+ tl4 tl3 tl2 tl1 tl0 th4 th3 th2 th1 th0 vbn yb_bias",
+            "xdac ibus test 0 vb_lo vb_hi cg sum oi ot",
+            "+ bl5 bl4 bl3 bl2 bl1 bl0 bh5 bh4 bh3 bh2 bh1 bh0 yb_dac",
+            "xboost vdd 0 vpb vreg sum cg ben ben_n yb_booster",
+            f"xcmp vdd 0 {clock} cen csel csel_n ibus vdo test vtrim drop yb_cmp"]
 
 
 def deck(title, header, netlist, body, control):
@@ -284,15 +287,8 @@ def search_fixture(span, stored, image):
               "+ cen csel dropout tl4 tl3 tl2 tl1 tl0 th4 th3 th2 th1 th0 done yb_logic",
               "xinben ben 0 0 vdd vdd ben_n sky130_fd_sc_hd__inv_1",
               "xincsel csel 0 0 vdd vdd csel_n sky130_fd_sc_hd__inv_1",
-              "cdropout dropout 0 10f",
-              "",
-              "xbias vdd 0 iref vpt vpb vb_lo vb_hi vreg vdo enl enh",
-              "+ tl4 tl3 tl2 tl1 tl0 th4 th3 th2 th1 th0 vbn yb_bias",
-              "xdac ibus test 0 vb_lo vb_hi cg sum oi ot",
-              "+ bl5 bl4 bl3 bl2 bl1 bl0 bh5 bh4 bh3 bh2 bh1 bh0 yb_dac",
-              "xboost vdd 0 vpb vreg sum cg ben ben_n yb_booster",
-              "xcmp vdd 0 clkb cen csel csel_n ibus vdo test vtrim drop yb_cmp"]
-    return lines
+              "cdropout dropout 0 10f"]
+    return lines + dac_path("clkb")
 
 
 def search_deck(span, stored, header, netlist, image):
