@@ -290,7 +290,7 @@ decision every 64 clocks, and raises TRIM_DONE after 320 clocks. With RANGE set
 to the range searched, TRIM_Q then shows the code found, which the SoC stores
 and applies on TRIM_LO or TRIM_HI. Outside the trim states the DAC always takes
 its trim from those pins, so a power cycle loses no trim. One trim step is
-about 0.97% of full scale, and code 16 is nominal.
+0.95 to 0.97% of full scale (model block run at tt), and code 16 is nominal.
 
 4.5 Clock and inputs
 --------------------

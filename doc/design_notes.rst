@@ -640,12 +640,11 @@ new port on yb_anode and a new hold-off run, and is left for the next round.
 -----------------
 
 The whole sign-off of the channel took 50 minutes on 8 cores in the second
-round and 54 minutes in this one (``.ci/run`` 56 minutes, 394 minutes of CPU),
-against the 30-minute aim. The model's transistor pulse (15 to 16 minutes a
-corner) and the trim search in the logic (17 to 18 minutes a corner) came in
-this round, while the channel's own runs kept their cost. Eighteen
-whole-channel transients of 12 to 34 minutes each cannot fit 30 minutes on 8
-cores, so the aim needs a cheaper transient (fewer devices in the adapter's
+round and 47 minutes in this one (``.ci/run`` of commit 58ffa4a, 48 minutes,
+337 minutes of CPU), against the 30-minute aim. The model's transistor pulse
+(12 to 14 minutes a corner) and the trim search in the logic (13 to 14 minutes
+a corner) came in this round. Eighteen whole-channel transients of 11 to 29
+minutes each cannot fit 30 minutes on 8 cores, so the aim needs a cheaper transient (fewer devices in the adapter's
 extraction, or a shorter stress run), and stays open as ci-time.
 
 6. Logic, trim, model and flow
@@ -670,7 +669,7 @@ had (trim, schematic, signoff sim). Three traps were met:
 - Two ivlng images in one ngspice do not work: the second stops with "This VVP
   simulation has already run and can not be reused".
 - The search takes 330 clocks a range at trtol=1, so the trim testbench costs
-  17 to 18 minutes a corner in the whole sign-off against 2 minutes for the
+  13 to 14 minutes a corner in the whole sign-off against 2 minutes for the
   Python search of 15-clock trials.
 
 6.2 Logic testbench
@@ -717,7 +716,7 @@ yelbridge/model.py takes its parameters from three block runs at the corner
 (benches/model_dac.sp, model_phase.sp and model_noise.sp, about 2 minutes of
 CPU) and predicts the two phase charges of pulse_hi. Against the transistor
 pulse of the same run it was within 0.83, 1.32 and 0.76% at tt, ss_cold and
-ff_hot (model bench, whole sign-off of commit 67ef225). The failures met while
+ff_hot (model bench, whole sign-off of commit 58ffa4a). The failures met while
 building it were these:
 
 - The noise deck stopped with "ac input not found", because IREF had no AC
