@@ -742,3 +742,15 @@ to 1.18 uA (model block runs at tt, schematic), and dnl_lo reads 1.34 to
 1.85 LSB over the 30 samples, so the fault is caught by dnl_lo (fault run of a
 private configuration, 576 s on 2 cores).
 
+6.6 Floating dummy capacitors
+-----------------------------
+
+The hv_handover block testbench stopped its operating point with "singular
+matrix: check node xhva0.net_95_86_51_m3" once it took the extracted adapter
+(signoff sim at tt), and the whole-channel logs show the same node before
+ngspice's transient fallback. Each of the adapter's 44 dummy MIM units has its
+plates joined and tied to nothing, so every dummy is a floating net in the
+extraction. The block testbench was run with the adapter's schematic instead
+(--schematic). The layout is not changed yet, and the finding stands as F2 in
+the review table with its fix, a strap from every dummy to VSS.
+

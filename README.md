@@ -35,7 +35,9 @@ clone of commit 58ffa4a (`signoff run` of both configurations). The whole-channe
 adapter (yb_hva, drawn by layout/hva.py, capacitance only) and every other block as its schematic,
 with the control logic co-simulated from its RTL behind kit cells. The block testbenches (trim, dnl,
 booster) simulate schematics, and the trim testbench runs the search in the co-simulated logic.
-The logic rows come from Icarus and the stock OpenROAD flow. The corners are those of the locked
+The logic rows come from Icarus and the stock OpenROAD flow, model_agreement compares the model
+(parameters from block runs on the schematic) with the transistor pulse of the same run, and
+hva_stress_lv comes from the extracted adapter alone. The corners are those of the locked
 limits (tt: 1.8 V, 27 C, VSTIM 6 V; ss_cold: 1.71 V, 0 C, VSTIM 5 V; ff_hot: 1.89 V, 70 C, VSTIM
 7 V; stress at VSTIM 7 V at every corner). A row marked open is listed in `signoff/pending`.
 
