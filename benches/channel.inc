@@ -6,7 +6,8 @@
 * Logic co-simulation
 * The RTL of yb_ctrl runs in Icarus behind the bridges of its subcircuit.
 .model yb_ctrl_adc adc_bridge (in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p)
-.model yb_ctrl_dac dac_bridge (out_low=0 out_high={vdd} t_rise=50p t_fall=50p)
+.model yb_ctrl_dac  dac_bridge (out_low=0 out_high={vdd} t_rise=50p t_fall=50p)
+.model yb_ctrl_dacn dac_bridge (out_low={vdd} out_high=0 t_rise=50p t_fall=50p)
 .model yb_ctrl_rtl d_cosim (simulation="ivlng" sim_args=["$ROOT/build/logic/yb_ctrl.vvp"] delay=0.3n)
 
 * Reference

@@ -265,7 +265,8 @@ ground path lets go and the electrode rises at about 1 to 2 V/us.
 
 DROPOUT is cleared on entering a phase and ignored for its first 1.5 us (active)
 or 0.5 us (passive). The comparator decides on the rising edge of CLK and the
-logic takes the decision on the falling edge.
+logic takes the decision on the falling edge. The comparator is clocked in the
+four phase states only, so it draws no current in ARM and GAP.
 
 4.3 Divider restore
 -------------------
@@ -286,7 +287,9 @@ sinks its full scale (code 63) from TEST, which a bench resistor (14.3 kohm in
 the low range, 1.79 kohm in the high range) feeds from 1.5 V, and the
 comparator compares TEST with VTRIM (0.6 V). In TRIM_LO or TRIM_HI the logic
 runs a successive approximation over the 5-bit trim code, MSB first, with one
-decision every 64 clocks, and raises TRIM_DONE after 320 clocks. With RANGE set
+decision every 64 clocks, and raises TRIM_DONE after 320 clocks. The comparator
+is clocked only in the last six clocks of each trial, so TEST settles without
+its kickback. With RANGE set
 to the range searched, TRIM_Q then shows the code found, which the SoC stores
 and applies on TRIM_LO or TRIM_HI. Outside the trim states the DAC always takes
 its trim from those pins, so a power cycle loses no trim. One trim step is

@@ -217,10 +217,12 @@ trapezoid source (pulse_hi, tt). The trapezoid source stays.
 
 The drawn adapter, the hold-off and the separate trim copies then raised the
 cost of a 4 us window of REST from 28 s to 65 s (5,499 circuit equations
-against 3,318). Three changes brought it back to 36 s: the extracted adapter is
-simulated with the parallel fingers of each device joined (109 devices become
-14, by layout/merge_fingers.py), device bypass is on, and the binary trim
-weights of yb_bias are copies made with m again (252 devices become 97). The
+against 3,318). A development run brought it back to 36 s with three changes:
+the extracted adapter is simulated with the parallel fingers of each device
+joined (109 devices become 14, by layout/merge_fingers.py), device bypass, and
+the binary trim weights of yb_bias made as copies with m again (252 devices
+become 97). The first and last went into the sign-off. Device bypass never did,
+and it moves the figures (section 7.1). The
 trim weights need no matching of their own, because a step is 1% of full scale
 and the search settles on whatever the steps are.
 
@@ -640,12 +642,10 @@ new port on yb_anode and a new hold-off run, and is left for the next round.
 -----------------
 
 The whole sign-off of the channel took 50 minutes on 8 cores in the second
-round and 47 minutes in this one (``.ci/run`` of commit 58ffa4a, 48 minutes,
+round and 47 minutes in the third (``.ci/run`` of commit 58ffa4a, 48 minutes,
 337 minutes of CPU), against the 30-minute aim. The model's transistor pulse
 (12 to 14 minutes a corner) and the trim search in the logic (13 to 14 minutes
-a corner) came in this round. Eighteen whole-channel transients of 11 to 29
-minutes each cannot fit 30 minutes on 8 cores, so the aim needs a cheaper transient (fewer devices in the adapter's
-extraction, or a shorter stress run), and stays open as ci-time.
+a corner) came in the third round. Section 7 brings the transients down.
 
 6. Logic, trim, model and flow
 ==============================
@@ -740,7 +740,11 @@ tests/faults/dac_low_bit3_unit_width.patch draws the eight units of the low
 range's bit 3 at 0.6 um. The model's unit current of that bit moves from 0.99
 to 1.18 uA (model block runs at tt, schematic), and dnl_lo reads 1.34 to
 1.85 LSB over the 30 samples, so the fault is caught by dnl_lo (fault run of a
-private configuration, 576 s on 2 cores).
+private configuration, 576 s on 2 cores). With each bit one instance (section
+7.4) the patch widens that instance, and dnl_lo reads 1.39 to 1.84 LSB (fault
+run of a private configuration). The other circuit fault now wires the
+instance of bit 4 of the high range to the bit 5 drain, and dnl_hi reads 31.7
+to 32.0 LSB.
 
 6.6 Floating dummy capacitors
 -----------------------------
@@ -753,4 +757,123 @@ plates joined and tied to nothing, so every dummy is a floating net in the
 extraction. The block testbench was run with the adapter's schematic instead
 (--schematic). The layout is not changed yet, and the finding stands as F2 in
 the review table with its fix, a strap from every dummy to VSS.
+
+7. Run time of the whole-channel testbenches
+============================================
+
+Every CPU time in this section is the user time of one ngspice run of pulse_hi
+at tt (schematic blocks, extracted adapter, co-simulated logic), either whole
+(66.8 us) or its first 16 us, with the sign-off's options and start-up file.
+About 78% of it went into device evaluation, and the kit's MOSFET cards carry a
+body-resistor network each (rbodymod 1), so the number of MOSFETs sets the cost
+of a timepoint.
+
+7.1 Solver options
+------------------
+
+Two options were tried on the first 16 us (the three option runs side by side,
+the run without options alone) and rejected after a whole run, because they
+move the figures by more than the run-to-run agreement that the earlier
+tolerance changes kept (section 3.2). The reference
+is the sign-off of commit 58ffa4a (charge_mismatch_pct 0.516, settle_us 15.97,
+i_final_b_ua -247.27).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Option
+     - CPU, first 16 us
+     - charge_mismatch_pct
+     - settle_us
+     - i_final_b_ua
+   * - none
+     - 189 s
+     - 0.516
+     - 15.97
+     - -247.27
+   * - ``chgtol=1e-13``
+     - 156 s
+     - 0.755
+     - 16.53
+     - -247.18
+   * - ``bypass=1``
+     - 136 s
+     - 0.811
+     - 19.50
+     - -246.48
+   * - both
+     - 102 s
+     - 1.312
+     - 19.50
+     - -247.51
+
+``method=gear`` cost 347 s on the same window, which is why only the stress
+run, whose peaks must be taken with gear, uses it.
+
+7.2 Logic pins
+--------------
+
+The logic's 14 input buffers and 29 output buffers were 168 of the 652 MOSFETs
+of the channel. Every input now carries the Liberty capacitance of the cell
+that the flow places at its port, and every output leaves through a kit
+inverter, with the bridge levels inverted ahead of it so that an output still
+reads 0 at the operating point. With CLK bare on its bridge the first 16 us cost
+215 s and rejected 1,876 steps against 623, so CLK keeps a kit buffer, and the
+window then cost 151 s with 392 rejected steps. The whole pulse_hi gave the same
+figures to four digits except charge_mismatch_pct, 0.469 against 0.516, because
+the logic's loads changed.
+
+7.3 Comparator clock
+--------------------
+
+The comparator was clocked in ARM and GAP too, where no decision is used, and
+its regeneration took about 25 of the 61 timepoints of a CLK cycle under gear.
+CEN is now high in the four phase states only, and in the trim states only in
+the last six clocks of each 64-clock trial, which also keeps the kickback off
+TEST while it settles. A GAP cycle of the stress run now takes 38 timepoints.
+The trim search of the low range cost 234 s of CPU, where the sign-off of
+commit 58ffa4a took 7 minutes of wall time, and found the same codes (16 and 16
+at tt). logic_tb checks CEN in every state and in
+every clock of both searches.
+
+7.4 DAC units
+-------------
+
+The 126 unit sinks were separate instances so that each draws its own
+mismatch, because copies made with m share one draw. The kit's cards divide
+the mismatch by the square root of their mult parameter, so each bit is now
+one instance with m and mult both set to its number of units. Over 40 seeds at
+tt, one instance with m=8 and mult=8 spread 2.94% against 2.88% for eight
+separate units and 7.45% for one unit (7.45/2.83 = 2.63%), and the nominal
+current equals eight units exactly. dnl_lo and dnl_hi read 0.531 and 0.296 LSB
+over the 30 samples, against 0.52 and 0.29 before, and every pulse_hi, pulse_lo,
+compliance, trim and model figure at tt equals the run before to five digits.
+The DAC keeps 27 MOSFETs of 141. The two circuit faults were rewritten for the
+new lines (a bit's instance on the wrong drain, the units of one bit too wide).
+
+7.5 Shorter testbenches
+-----------------------
+
+The compliance testbench runs each of its two phases for 10 us instead of 20 us
+(37.8 us in all), since its load is resistive and its current is averaged from
+4 us after the phase start. Both figures stayed within 0.01% of the earlier
+run.
+
+The stress testbench ends at 89.95 us instead of 101.9 us. Its second pulse
+(CODE 10) now has a 9 us PH_A, so the load is left below the dropout point and
+the passive handover completes: the anode electrode rises to VSTIM about 1.5 us
+into PH_B_PASSIVE, and the cathode peaks at 7.26 V (signoff sim at tt). With
+the 20 us PH_A of the earlier run the load kept 0.47 V to the end of the passive
+phase, DROPOUT never came and the electrode never passed VSTIM in that phase, so
+the case of review item P4 was not covered (finding F6). stress_lv,
+stress_hv_vgs and stress_hv_vds read 5.534, 3.923 and 7.424 V at tt.
+
+7.6 Result
+----------
+
+pulse_hi at tt cost 901 s of CPU with the netlist of commit 58ffa4a, 720 s with
+the logic pins and comparator clock of sections 7.2 and 7.3, and 386 s with
+the DAC bits of section 7.4 (the first two side by side on the same machine).
+The stress run at tt took 605 s, against 1,468 s for the same testbench
+before the change of section 7.4, and the trim search of both ranges 191 s.
 

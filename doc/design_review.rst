@@ -265,7 +265,10 @@ covering runs are in the README and, where a row is still unmet, in
      - minor
      - Instance names are unique, and the mirror legs, base legs and booster
        tail are separate instances. The binary trim weights stay copies made
-       with m, since their matching is of no concern (design notes). The
+       with m, since their matching is of no concern (design notes). Each DAC
+       bit is one instance with m and the kit's mult both set to its number
+       of units, so it draws the spread of that many independent units
+       (design notes section 7.4). The
        stack's deep n-wells are tied to VSTIM in the layout. The kit's pw2dn card still stops the
        operating point of a floating stack node even in reverse bias, and
        Magic does not extract these diodes, so they stay out of the netlist
@@ -308,8 +311,9 @@ held for the design are listed below.
      - The stress run at CODE 63 never completed its handover, so the
        electrode never passed VSTIM.
      - stress coverage
-     - The stress run adds a pulse at CODE 10 whose handover ends with about
-       0.5 V left on the load.
+     - The stress run adds a pulse at CODE 10 whose 9 us PH_A leaves the load
+       below the dropout point, so the passive handover completes and the
+       cathode rises above VSTIM by the charge left (F6).
      - stress
    * - P5
      - DROPOUT was ignored for 0.5 us only, so a pulse within compliance
@@ -341,8 +345,8 @@ held for the design are listed below.
 4. Findings of the last round
 =============================
 
-The model, the trim logic and the flow brought the findings below. None of
-them changes a locked limit.
+The model, the trim logic, the flow and the run-time work brought the findings
+below. None of them changes a locked limit.
 
 .. list-table::
    :header-rows: 1
@@ -399,3 +403,11 @@ them changes a locked limit.
        TRIM_Q is read through TL and TH, which carry the search register
        until the trim state ends.
      - trim
+   * - F6
+     - The low-code pulse of the stress run kept 0.47 V on the load to the
+       end of PH_B_PASSIVE, so DROPOUT never came, the anode electrode stayed
+       grounded and the case of P4 was not run.
+     - stress coverage
+     - The PH_A of that pulse is 9 us, so the handover starts about 1.5 us
+       into the passive phase and the cathode reaches 7.26 V at tt.
+     - stress

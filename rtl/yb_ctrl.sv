@@ -175,7 +175,10 @@ module yb_ctrl (
   assign BEN  = bias || trim;
   assign OI   = phase;
   assign OT   = trim;
-  assign CEN  = bias || trim;
+
+  // The comparator is clocked only where its decisions are used. Its first
+  // decisions in a phase fall inside the blanking.
+  assign CEN  = phase || trim;
   assign CSEL = trim;
 
   assign {BL5, BL4, BL3, BL2, BL1, BL0} =

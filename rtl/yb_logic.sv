@@ -54,12 +54,14 @@ module yb_logic (
   output logic [4:0] TRIM_Q
 );
 
+  logic cen_control, deciding;
+
   yb_ctrl control (
     .CLK, .RST_N, .STATE3, .STATE2, .STATE1, .STATE0, .RANGE,
     .CODE5, .CODE4, .CODE3, .CODE2, .CODE1, .CODE0, .DROP,
     .G0, .G1, .S0, .S1, .A0, .A1, .F0, .F1, .RDIV, .ENL, .ENH, .BEN, .OI, .OT,
     .BL5, .BL4, .BL3, .BL2, .BL1, .BL0, .BH5, .BH4, .BH3, .BH2, .BH1, .BH0,
-    .CEN, .CSEL, .DROPOUT
+    .CEN (cen_control), .CSEL, .DROPOUT
   );
 
   // The trim states are the only ones with OT set, and each enables the bias of
@@ -73,7 +75,11 @@ module yb_logic (
     .TRIM_LO, .TRIM_HI,
     .TRIM_LO_DAC (TL),
     .TRIM_HI_DAC (TH),
-    .TRIM_DONE, .TRIM_Q
+    .TRIM_DONE, .TRIM_Q,
+    .DECIDING    (deciding)
   );
+
+  // In the trim states the comparator is clocked only while a decision is due
+  assign CEN = cen_control && (!OT || deciding);
 
 endmodule

@@ -14,7 +14,8 @@ module yb_trim (
   output logic [4:0] TRIM_LO_DAC,
   output logic [4:0] TRIM_HI_DAC,
   output logic       TRIM_DONE,
-  output logic [4:0] TRIM_Q
+  output logic [4:0] TRIM_Q,
+  output logic       DECIDING
 );
 
   // ------------------------------------------------------------------------------
@@ -22,6 +23,7 @@ module yb_trim (
   // ------------------------------------------------------------------------------
 
   localparam int DECISION_CLOCKS = 64;
+  localparam int WINDOW_CLOCKS   = 6;   // comparator clocks ahead of each decision
   localparam logic [4:0] NOMINAL = 5'd16;
 
   // ------------------------------------------------------------------------------
@@ -98,5 +100,9 @@ module yb_trim (
   assign TRIM_HI_DAC = SEARCH_HI ? code_hi : TRIM_HI;
   assign TRIM_Q      = RANGE ? code_hi : code_lo;
   assign TRIM_DONE   = RANGE ? done_hi : done_lo;
+
+  // The comparator runs only in the last clocks of a trial, so TEST settles
+  // without kickback and one decision is taken every 64 clocks.
+  assign DECIDING = search && trial_bit != '0 && count >= 6'(DECISION_CLOCKS - WINDOW_CLOCKS);
 
 endmodule

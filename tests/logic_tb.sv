@@ -34,6 +34,7 @@ module logic_tb;
   localparam int TRIM_BITS       = 5;
   localparam int DECISION_CLOCKS = 64;
   localparam int SEARCH_CLOCKS   = TRIM_BITS * DECISION_CLOCKS;
+  localparam int WINDOW_CLOCKS   = 6;
   localparam int NOMINAL         = 16;
 
   localparam logic [5:0] CODE_LO = 6'b100110;
@@ -228,12 +229,12 @@ module logic_tb;
       PH_B_PASSIVE: {expected.s1, expected.g0, dac} = 3'b111;
       TRIM_LO: begin
         {expected.g0, expected.g1, expected.enl, expected.ben} = 4'b1111;
-        {expected.ot, expected.cen, expected.csel} = 3'b111;
+        {expected.ot, expected.csel} = 2'b11;
         expected.bl = 6'b111111;
       end
       TRIM_HI: begin
         {expected.g0, expected.g1, expected.enh, expected.ben} = 4'b1111;
-        {expected.ot, expected.cen, expected.csel} = 3'b111;
+        {expected.ot, expected.csel} = 2'b11;
         expected.bh = 6'b111111;
       end
       HOLD_E0: expected.g0 = 1'b1;
@@ -242,8 +243,9 @@ module logic_tb;
     endcase
 
     if (dac) begin
-      bias        = 1'b1;
-      expected.oi = 1'b1;
+      bias         = 1'b1;
+      expected.oi  = 1'b1;
+      expected.cen = 1'b1;
       if (high_range) expected.bh = bits;
       else            expected.bl = bits;
     end
@@ -251,7 +253,6 @@ module logic_tb;
       expected.enl = !high_range;
       expected.enh = high_range;
       expected.ben = 1'b1;
-      expected.cen = 1'b1;
     end
     return expected;
   endfunction
@@ -764,9 +765,9 @@ module logic_tb;
       check(label, expected);
     end
 
-    // the comparator clears DROP in GAP, where IBUS is idle
+    // the comparator stops in GAP and holds its last decision
     enter(GAP, 3);
-    check_value("DROP cleared in GAP", comparator, 0);
+    check_value("DROP held in GAP", comparator, 1);
     from_model = 1'b0;
     ramp_slope = 0.0;
   endtask
@@ -822,10 +823,16 @@ module logic_tb;
   endtask
 
   // Clock k counts the falling edges after the trim state is accepted. Trial j
-  // drives the DAC from clock 64 j + 1, and DROPOUT at clock k carries the
-  // decision on the code of clock k - 2.
+  // drives the DAC from clock 64 j + 1 and clocks the comparator in its last
+  // six clocks. DROPOUT at clock k carries the decision taken at clock k - 2,
+  // or the one before when the comparator was stopped then.
+  function automatic logic deciding(input int k);
+    return k <= SEARCH_CLOCKS && (k - 1) % DECISION_CLOCKS >= DECISION_CLOCKS - WINDOW_CLOCKS;
+  endfunction
+
   task automatic run_search(input logic high_range, input int expected_answer);
     int       answer;
+    int       decided = -1;
     int       applied [SEARCH_CLOCKS + 12];
     int       state_code = high_range ? TRIM_HI : TRIM_LO;
     outputs_t expected;
@@ -852,11 +859,14 @@ module logic_tb;
       label = $sformatf("search in range %0d, clock %0d", high_range, k);
       check_trim(label, expected_trim);
 
-      if (k >= 3) begin
-        expected = row(state_code, high_range, code);
-        expected.dropout = too_high(high_range, applied[k - 2]);
+      if (k >= 3 && deciding(k - 2))
+        decided = applied[k - 2];
+      expected = row(state_code, high_range, code);
+      expected.cen = deciding(k);
+      // before the first decision DROPOUT still carries the state before
+      expected.dropout = decided < 0 ? actual.dropout : too_high(high_range, decided);
+      if (k >= 3)
         check(label, expected);
-      end
     end
 
     if (high_range) {found_hi, done_hi} = {answer, 1'b1};

@@ -245,7 +245,7 @@ def search_fixture(span, stored, image):
              "* Logic models",
              ".model yb_logic_adc adc_bridge (in_low={vdd/2} in_high={vdd/2} "
              "rise_delay=10p fall_delay=10p)",
-             ".model yb_logic_dac dac_bridge (out_low=0 out_high={vdd} t_rise=50p t_fall=50p)",
+             ".model yb_logic_dacn dac_bridge (out_low={vdd} out_high=0 t_rise=50p t_fall=50p)",
              f'.model yb_logic_rtl d_cosim (simulation="ivlng" sim_args=["{image}"] delay=0.3n)',
              "",
              "* Clock",

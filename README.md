@@ -177,7 +177,8 @@ come at least every 0.2 s, which a pulse train with such a REST between its puls
 DROPOUT is cleared on entering a phase and acted on after two consecutive comparator decisions. It
 is ignored for the first 1.5 us of an active phase, where the anode is still rising, and for the first
 0.5 us of a passive phase. The comparator decides on the rising edge of CLK and the logic takes its
-output on the falling edge.
+output on the falling edge. It is clocked in the four phase states, and in TRIM_LO and TRIM_HI only in
+the last six clocks of each 64-clock trial.
 
 CLK is buffered inside the channel by a kit clock buffer, so the pin drives one gate. The channel is
 simulated with CLK edges of 2 ns (1.6 ns from 10 to 90%) through 100 ohm, and the logic's timing is
