@@ -110,14 +110,19 @@ $(TABLES)/.done: $(wildcard sizing/*.py)
 # Tests and sign-off
 # ------------------------------------------------------------------------------
 
-.PHONY: pytest signoff pulse check crossings leakage
+.PHONY: pytest signoff signoff-hva signoff-channel pulse check crossings leakage
 test: pytest
 
 pytest: logic
 	$(PYTHON) -m pytest -q
 
-signoff: all
+# The adapter's sign-off takes about a minute and runs beside the channel's
+signoff: signoff-hva signoff-channel
+
+signoff-hva: all
 	signoff run signoff/hva.toml
+
+signoff-channel: all
 	signoff run signoff/yelbridge.toml
 
 pulse: logic layout
@@ -133,6 +138,7 @@ crossings: all
 leakage:
 	signoff sim benches/crossings.toml hva_leak --corner ff_hot --out build/leakage
 
-check: all pytest signoff
+check: all pytest
+	$(MAKE) --no-print-directory -j2 -Oline signoff
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending

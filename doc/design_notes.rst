@@ -868,6 +868,13 @@ phase, DROPOUT never came and the electrode never passed VSTIM in that phase, so
 the case of review item P4 was not covered (finding F6). stress_lv,
 stress_hv_vgs and stress_hv_vds read 5.534, 3.923 and 7.424 V at tt.
 
+The stress run keeps gear and now runs with ``chgtol=1e-13``. Its figures are
+peak voltages, and at tt they moved by at most 18 mV (hv_vgs_max_v 3.941
+against 3.923 V, lv_vmax_v 5.5347 against 5.5343 V, the gate steps by under
+5 mV) while its CPU fell from 605 s to 405 s. A looser ``reltol=5e-3`` saved
+less and was dropped. The pulse testbenches keep the default charge tolerance,
+because their charge figures moved with it (section 7.1).
+
 7.6 Result
 ----------
 
@@ -876,4 +883,12 @@ the logic pins and comparator clock of sections 7.2 and 7.3, and 386 s with
 the DAC bits of section 7.4 (the first two side by side on the same machine).
 The stress run at tt took 605 s, against 1,468 s for the same testbench
 before the change of section 7.4, and the trim search of both ranges 191 s.
+
+The ``.ci/run`` of commit 844e3ee, with sections 7.2 to 7.4 and the shorter
+testbenches but the old charge tolerance of the stress run, took 34 minutes on
+8 cores: 29 minutes for the channel's rows and 2 minutes for its faults, and
+about 190 minutes of ngspice CPU in all (stress 48, model 33, compliance 32,
+pulse_lo 29, pulse_hi 28 and trim 14). The model testbench, listed late, ran
+its three corners alone at the end. The testbenches are now listed longest
+first, and the adapter's sign-off runs beside the channel's.
 
