@@ -110,19 +110,14 @@ $(TABLES)/.done: $(wildcard sizing/*.py)
 # Tests and sign-off
 # ------------------------------------------------------------------------------
 
-.PHONY: pytest signoff signoff-hva signoff-channel pulse check crossings leakage
+.PHONY: pytest signoff pulse check crossings leakage
 test: pytest
 
 pytest: logic
 	$(PYTHON) -m pytest -q
 
-# The adapter's sign-off takes about a minute and runs beside the channel's
-signoff: signoff-hva signoff-channel
-
-signoff-hva: all
+signoff: all
 	signoff run signoff/hva.toml
-
-signoff-channel: all
 	signoff run signoff/yelbridge.toml
 
 pulse: logic layout
@@ -138,7 +133,6 @@ crossings: all
 leakage:
 	signoff sim benches/crossings.toml hva_leak --corner ff_hot --out build/leakage
 
-check: all pytest
-	$(MAKE) --no-print-directory -j2 -Oline signoff
+check: all pytest signoff
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending

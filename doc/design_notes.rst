@@ -888,7 +888,15 @@ The ``.ci/run`` of commit 844e3ee, with sections 7.2 to 7.4 and the shorter
 testbenches but the old charge tolerance of the stress run, took 34 minutes on
 8 cores: 29 minutes for the channel's rows and 2 minutes for its faults, and
 about 190 minutes of ngspice CPU in all (stress 48, model 33, compliance 32,
-pulse_lo 29, pulse_hi 28 and trim 14). The model testbench, listed late, ran
-its three corners alone at the end. The testbenches are now listed longest
-first, and the adapter's sign-off runs beside the channel's.
+pulse_lo 29, pulse_hi 28 and trim 14). The sign-off starts the runs in the
+order of the rows of the locked limits, so the model's three corners start
+last, after about 16 minutes, and end the run alone. The same pulse_hi deck
+cost 386 s of CPU in a development batch of seven runs and 566 to 594 s in the
+two ``.ci/run``, with the same 30,186 timepoints, so the machine's throughput
+under full load varies by half again.
+
+A ``.ci/run`` with the adapter's sign-off beside the channel's (make -j2)
+failed: the OpenROAD flow under logic_flow inherited the jobserver flags and
+stopped on a missing floorplan target. The two sign-offs run one after the
+other again.
 
