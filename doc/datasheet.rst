@@ -408,13 +408,14 @@ deep n-well, and the common-centroid MIM divider with its dummies.
 - settle_hi is met at ss_cold only. In the passive handover the cathode's
   node capacitance (about 2.3 pF) moves with the electrode, and its charge
   passes through the load, so I_load stands 1.2 to 2.2% high while the anode
-  electrode rises (15.97 us at tt and 15.71 us at ff_hot). The charge stays
+  electrode rises (15.97 us at tt and 15.67 us at ff_hot). The charge stays
   within the charge-balance row.
 - stress_lv is not met. The largest figures come from nodes inside long
   device stacks of yb_bias that carry no current while VPT settles after a
   fast VDD ramp, where the kit's charge model (xpart=0) moves charge that no
-  circuit path can move. Beneath them, the adapter's ground device sees 2.2 V
-  from drain to gate while REST discharges an aborted 504 uA pulse.
+  circuit path can move. Beneath them, an earlier stress run showed the
+  adapter's ground device at 2.2 V from drain to gate while REST discharges an
+  aborted 504 uA pulse.
 - The deep-n-well diodes of the stack devices (pw2dn and ps2dn) are not in the
   simulated netlist, because the kit's pw2dn card stops ngspice's operating
   point and Magic does not extract them.

@@ -861,8 +861,10 @@ run.
 
 The stress testbench ends at 89.95 us instead of 101.9 us. Its second pulse
 (CODE 10) now has a 9 us PH_A, so the load is left below the dropout point and
-the passive handover completes: the anode electrode rises to VSTIM about 1.5 us
-into PH_B_PASSIVE, and the cathode peaks at 7.26 V (signoff sim at tt). With
+the passive handover completes: the anode electrode starts to rise about 2 us
+into PH_B_PASSIVE, and the cathode peaks at 7.26 V as HOLD_E1 begins (signoff
+sim at tt; 7.33 V at ss_cold and 7.18 V at ff_hot in the ``.ci/run`` of commit
+853cf1d). With
 the 20 us PH_A of the earlier run the load kept 0.47 V to the end of the passive
 phase, DROPOUT never came and the electrode never passed VSTIM in that phase, so
 the case of review item P4 was not covered (finding F6). stress_lv,
@@ -883,6 +885,15 @@ the logic pins and comparator clock of sections 7.2 and 7.3, and 386 s with
 the DAC bits of section 7.4 (the first two side by side on the same machine).
 The stress run at tt took 605 s, against 1,468 s for the same testbench
 before the change of section 7.4, and the trim search of both ranges 191 s.
+
+The ``.ci/run`` of commit 853cf1d, with every change of this section, took
+31.3 minutes on 8 cores: 27.2 minutes for the channel's rows, 2.0 for its
+faults and half a minute for the adapter's sign-off. Its ngspice runs used 164
+minutes of CPU (compliance 34, pulse_lo 30, model 29, pulse_hi 29, stress 22
+and trim 14), the OpenROAD flow 4 minutes on 2 cores, and all of it about 175
+minutes, which fits 100 minutes on 2 cores. The 30-minute aim is missed by
+about a minute, with the model's corners alone at the end (below), and stays
+open as ci-time.
 
 The ``.ci/run`` of commit 844e3ee, with sections 7.2 to 7.4 and the shorter
 testbenches but the old charge tolerance of the stress run, took 34 minutes on

@@ -408,6 +408,6 @@ below. None of them changes a locked limit.
        end of PH_B_PASSIVE, so DROPOUT never came, the anode electrode stayed
        grounded and the case of P4 was not run.
      - stress coverage
-     - The PH_A of that pulse is 9 us, so the handover starts about 1.5 us
+     - The PH_A of that pulse is 9 us, so the handover starts about 2 us
        into the passive phase and the cathode reaches 7.26 V at tt.
      - stress
