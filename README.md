@@ -73,6 +73,7 @@ limits (tt: 1.8 V, 27 C, VSTIM 6 V; ss_cold: 1.71 V, 0 C, VSTIM 5 V; ff_hot: 1.8
 | logic_hold | at least 0 ns | 0.1147 |  |  | met |
 | logic_derate | at least 5 % | 5 |  |  | met |
 | logic_route | at most 0 | 0 |  |  | met |
+| hva_stress_lv | at most 1.98 V | 1.852 | 1.884 | 1.936 | met |
 
 Every row built is met at every corner but two, which stay open after three recorded attempts
 (design notes section 5). settle_hi is met at ss_cold (0.63 us) and missed at tt and ff_hot, where
