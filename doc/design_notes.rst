@@ -513,6 +513,17 @@ overflow of res_xhigh_po in hv_nonov_fast at the fourth crossing (design note
 reached +2.0% with the 45 kohm res_xhigh_po enable resistor, which the 105 kohm
 res_high_po part now holds to +1.75% at ff_hot.
 
+``make crossings`` was run again after the changes of section 7. Its trim entry
+had lacked yb_logic and the kit cells since the trim search moved into the
+logic, so the target failed there, and benches/crossings.toml now lists them.
+Every run completed. dnl, booster, hva, hv_holdoff and the lowest E0 of
+hv_handover gave the figures of the table above to the digits printed there.
+The trim search found codes 20/16, 12/18, 12/17 and 20/16 with errors of
+0.50/0.02, 0.64/0.59, 0.09/0.82 and 0.50/0.02%, and the V_DO margin over the 1%
+point is now 0.167, 0.138, 0.191 and 0.124 V, since V_DO was raised in the
+third round (section 5.2). hv_nonov and hv_nonov_fast ran, and their dead times
+were not read again.
+
 5. Attempts at missed limits
 ============================
 
