@@ -833,6 +833,7 @@ module logic_tb;
   task automatic run_search(input logic high_range, input int expected_answer);
     int       answer;
     int       decided = -1;
+    logic     held;
     int       applied [SEARCH_CLOCKS + 12];
     int       state_code = high_range ? TRIM_HI : TRIM_LO;
     outputs_t expected;
@@ -848,6 +849,7 @@ module logic_tb;
     test_resistor = high_range ? R_TEST_HI : R_TEST_LO;
     enter(REST, 4);
     enter(state_code, 2);
+    held = comparator;
     for (int k = 1; k < SEARCH_CLOCKS + 12; k++) begin
       clocks(1);
       applied[k] = k <= SEARCH_CLOCKS ? trials[(k - 1) / DECISION_CLOCKS] : answer;
@@ -863,8 +865,8 @@ module logic_tb;
         decided = applied[k - 2];
       expected = row(state_code, high_range, code);
       expected.cen = deciding(k);
-      // before the first decision DROPOUT still carries the state before
-      expected.dropout = decided < 0 ? actual.dropout : too_high(high_range, decided);
+      // before the first decision DROPOUT carries the comparator's last one
+      expected.dropout = decided < 0 ? held : too_high(high_range, decided);
       if (k >= 3)
         check(label, expected);
     end
