@@ -266,7 +266,7 @@ ground path lets go and the electrode rises at about 1 to 2 V/us.
 DROPOUT is cleared on entering a phase and ignored for its first 1.5 us (active)
 or 0.5 us (passive). The comparator decides on the rising edge of CLK and the
 logic takes the decision on the falling edge. The comparator is clocked in the
-four phase states only, so it draws no current in ARM and GAP.
+four phase states only, so it is idle in ARM and GAP.
 
 4.3 Divider restore
 -------------------
