@@ -4,15 +4,29 @@
 
 PDK_ROOT ?= /opt/pdk
 PDK      ?= sky130A
-PYTHON   ?= python3
 IVERILOG ?= iverilog
-
 
 .DEFAULT_GOAL := all
 .PHONY: all test clean
 
 clean:
 	rm -rf build
+
+# ------------------------------------------------------------------------------
+# Python environment
+# ------------------------------------------------------------------------------
+
+# Every recipe, and every command that signoff starts from one, finds python3
+# in this environment first.
+VENV     := build/venv
+PYTHON   := $(VENV)/bin/python
+PACKAGES := pytest numpy gdstk matplotlib
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
+$(VENV)/.done:
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check $(PACKAGES)
+	touch $@
 
 # ------------------------------------------------------------------------------
 # Control logic
@@ -23,7 +37,7 @@ LOGIC := build/logic
 .PHONY: logic test-logic
 all: logic
 
-logic: $(LOGIC)/yb_ctrl.vvp $(LOGIC)/yb_logic.vvp
+logic: $(LOGIC)/yb_ctrl.vvp $(LOGIC)/yb_logic.vvp $(VENV)/.done
 
 # Icarus image of the logic for the d_cosim bridges of the whole-channel benches
 $(LOGIC)/yb_ctrl.vvp: rtl/yb_ctrl.sv benches/yb_ctrl_cosim.sv
@@ -50,7 +64,7 @@ all: layout
 
 layout: $(GDS)/yb_hva.gds build/extracted/yb_hva_merged.spice
 
-$(GDS)/yb_hva.gds: layout/hva.py
+$(GDS)/yb_hva.gds: layout/hva.py $(VENV)/.done
 	$(PYTHON) layout/hva.py $@
 
 # The whole-channel benches simulate Magic's extraction with each device's
@@ -102,7 +116,7 @@ all: tables
 
 tables: $(TABLES)/.done
 
-$(TABLES)/.done: $(wildcard sizing/*.py)
+$(TABLES)/.done: $(wildcard sizing/*.py) $(VENV)/.done
 	$(PYTHON) -m sizing.build --out $(TABLES) --jobs 2
 	touch $@
 
@@ -113,7 +127,7 @@ $(TABLES)/.done: $(wildcard sizing/*.py)
 .PHONY: pytest signoff pulse check crossings leakage
 test: pytest
 
-pytest: logic
+pytest: logic $(VENV)/.done
 	$(PYTHON) -m pytest -q
 
 signoff: all
