@@ -30,19 +30,33 @@ xlpp   OP  ON  PP  VDD     sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd
 xlpn   ON  OP  PN  VDD     sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xlnp   OP  ON  VSS VSS     sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xlnn   ON  OP  VSS VSS     sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrop   OP  CKB VSS VSS     sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xron   ON  CKB VSS VSS     sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xrpp   PP  CKB VSS VSS     sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xrpn   PN  CKB VSS VSS     sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xrop   OP  CKD VSS VSS     sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xron   ON  CKD VSS VSS     sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xrpp   PP  CKD VSS VSS     sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xrpn   PN  CKD VSS VSS     sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* SR latch
-* NOR pair, set by OP (INP below INN) and reset by ON.
-xs1p   S1  ON  VDD VDD     sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xs2p   DROP QB S1  VDD     sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xs1n   DROP ON VSS VSS     sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xs2n   DROP QB VSS VSS     sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xr1p   R1  OP  VDD VDD     sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xr2p   QB  DROP R1 VDD     sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xr1n   QB  OP  VSS VSS     sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xr2n   QB  DROP VSS VSS    sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* Reset release
+* The reset devices take CKB through two inverters, so PP and PN stay held
+* while the tail turns on, and the long pull-down of the second inverter lets
+* them go over about half a nanosecond. Released together with a fast edge,
+* their channel charge took PP and PN 0.23 V below ground.
+xkp1   CKI CKB VDD VDD     sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.42 ps=2.42
+xkn1   CKI CKB VSS VSS     sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xkp2   CKD CKI VDD VDD     sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.42 ps=2.42
+xkn2   CKD CKI VSS VSS     sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* Output latch
+* Cross-coupled inverters, set through QB by OP (INP below INN) and reset
+* through DROP by ON. No device is stacked, so no inner node is left floating
+* for a switching gate to kick past a rail, as the NOR latch's were. The slow
+* set and reset devices and 12 fF on each side keep a fast edge on one side from
+* kicking the other past a rail through the inverter's gate capacitance.
+xqp    DROP QB  VDD VDD    sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xqn    DROP QB  VSS VSS    sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xqbp   QB  DROP VDD VDD    sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xqbn   QB  DROP VSS VSS    sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xset   QB  OP   VSS VSS    sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xrst   DROP ON  VSS VSS    sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xcq    QB   VSS         sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
+xcd    DROP VSS         sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
 .ends yb_cmp
