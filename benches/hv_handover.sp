@@ -37,7 +37,7 @@ rf1    lsrc  f1    100
 rcsel  lsrc  csel  100
 rben   lsrc  ben   100
 xnonov vdd 0 g0 g1 s0 s1 a0 a1 rdiv csel ben
-+ gd0 gd1 sd0 sd1 ad0 ad0_n ad1 ad1_n rdiv_n csel_n ben_n yb_nonov
++ gd0 gd1 sd0 sd1 ad0 ad0_n ad1 ad1_n rdiv_n csel_n ben_n iref yb_nonov
 
 * High-voltage side
 xclamp vstim vstim_lo vdd 0 iref rdiv_n rg yb_clamp

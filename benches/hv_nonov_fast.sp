@@ -43,7 +43,7 @@ xbrdiv  rdivb 0 0 vdd vdd rdiv sky130_fd_sc_hd__buf_1
 xbcsel  cselb 0 0 vdd vdd csel sky130_fd_sc_hd__buf_1
 xbben   benb 0 0 vdd vdd ben sky130_fd_sc_hd__buf_1
 xnonov vdd 0 g0 g1 s0 s1 a0 a1 rdiv csel ben
-+ gd0 gd1 sd0 sd1 ad0 ad0_n ad1 ad1_n rdiv_n csel_n ben_n yb_nonov
++ gd0 gd1 sd0 sd1 ad0 ad0_n ad1 ad1_n rdiv_n csel_n ben_n iref yb_nonov
 
 * Loads
 xclamp vstim vstim_lo vdd 0 iref rdiv_n rg yb_clamp

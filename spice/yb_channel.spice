@@ -17,7 +17,7 @@ xctrl  VDD VSS CLKB RST_N STATE3 STATE2 STATE1 STATE0 RANGE CODE5 CODE4 CODE3 CO
 + CEN CSEL DROPOUT yb_ctrl
 
 xnonov VDD VSS G0 G1 S0 S1 A0 A1 RDIV CSEL BEN
-+ GD0 GD1 SD0 SD1 AD0 AD0_N AD1 AD1_N RDIV_N CSEL_N BEN_N yb_nonov
++ GD0 GD1 SD0 SD1 AD0 AD0_N AD1 AD1_N RDIV_N CSEL_N BEN_N VBN yb_nonov
 
 * Bias and DAC
 xbias  VDD VSS IREF VPT VPB VB_LO VB_HI VREG VDO ENL ENH

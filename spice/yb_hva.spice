@@ -101,7 +101,7 @@ xr2    G2 RG VON VSS     sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 
 * id/W=1.96e-04), which holds BOT near V_ON - Vgs while a high electrode is
 * pulled down. It must also pass the 504 uA of a passive phase, which the block
 * testbench does not run.
-xgnd   BOT GND_EN VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xgnd   BOT GND_EN VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xsel   BOT SEL_EN IBUS VSS sky130_fd_pr__nfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.6 ps=60.6
 xbsw   BOT BLD_EN BLD VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xbld   BLD VBN VSS VSS   sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58

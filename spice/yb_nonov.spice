@@ -2,7 +2,17 @@
 * yb_nonov.spice  break-before-make drivers for the switch enables
 * ------------------------------------------------------------------------------
 .subckt yb_nonov VDD VSS G0 G1 S0 S1 A0 A1 RDIV CSEL BEN
-+ GD0 GD1 SD0 SD1 AD0 AD0_N AD1 AD1_N RDIV_N CSEL_N BEN_N
++ GD0 GD1 SD0 SD1 AD0 AD0_N AD1 AD1_N RDIV_N CSEL_N BEN_N VBN
+
+* Ground-gate rail
+* The ground gates swing to VGR, one lvt threshold under VDD with the body at
+* VSS (about 1.2 V at ss_cold to 1.45 V at ff_hot), not to VDD. A ground device
+* that sources current while its electrode is pulled below ground then holds
+* VGR plus that depth from gate to drain, under 1.98 V. The follower sources the
+* charge of a rising ground gate, and the decoupling capacitor takes the step.
+xfgr     VDD    VDD    VGR    VSS  sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xsgr     VGR    VBN    VSS    VSS  sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcgr     VGR    VSS    sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * On-delay cells
 * Each enable rises only after an RC delay and falls at once through the NAND,
@@ -26,7 +36,7 @@ xnapg0   g0nd   G0     VDD    VDD  sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as
 xnbpg0   g0nd   g0d2   VDD    VDD  sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnang0   g0nx   G0     VSS    VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnbng0   g0nd   g0d2   g0nx   VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xopg0    GD0    g0nd   VDD    VDD  sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xopg0    GD0    g0nd   VGR    VDD  sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xong0    GD0    g0pd   VSS    VSS  sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xiong0   g0on   g0nd   VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.42 ps=2.42
 xinng0   g0on   g0nd   VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -38,7 +48,7 @@ xrnbg0   g0pd   AD0     VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1
 * G0 release in a handover
 * G0 falling while AD0 is on happens only in a passive handover. The strong
 * pull-down is then held off and XSLG0 discharges the 2.5 pF on GD0 in about
-* 1.5 us, so the ground device lets the electrode go without a step.
+* 1 us, so the ground device lets the electrode go without a step.
 * (gmid nfet_01v8 tt L=8 vgs=1.8: 15.7 uA/um, about 3 uA at W/L = 0.5/20)
 xslg0    GD0    g0nd   VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xcg0     GD0    VSS      sky130_fd_pr__cap_mim_m3_1 w=35.36 l=35.36
@@ -54,7 +64,7 @@ xnapg1   g1nd   G1     VDD    VDD  sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as
 xnbpg1   g1nd   g1d2   VDD    VDD  sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnang1   g1nx   G1     VSS    VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnbng1   g1nd   g1d2   g1nx   VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xopg1    GD1    g1nd   VDD    VDD  sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xopg1    GD1    g1nd   VGR    VDD  sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xong1    GD1    g1pd   VSS    VSS  sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xiong1   g1on   g1nd   VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.42 ps=2.42
 xinng1   g1on   g1nd   VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -66,7 +76,7 @@ xrnbg1   g1pd   AD1     VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1
 * G1 release in a handover
 * G1 falling while AD1 is on happens only in a passive handover. The strong
 * pull-down is then held off and XSLG1 discharges the 2.5 pF on GD1 in about
-* 1.5 us, so the ground device lets the electrode go without a step.
+* 1 us, so the ground device lets the electrode go without a step.
 * (gmid nfet_01v8 tt L=8 vgs=1.8: 15.7 uA/um, about 3 uA at W/L = 0.5/20)
 xslg1    GD1    g1nd   VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xcg1     GD1    VSS      sky130_fd_pr__cap_mim_m3_1 w=35.36 l=35.36
