@@ -54,6 +54,13 @@ xch    H VSS              sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xho    AG H VSTIM VSTIM   sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xql    YB Q VSS VSS       sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
+* Electrode pull-down without VDD
+* Q also pulls the electrode to VSS, so with VDD absent the electrode comes to
+* rest at 0 V with the stack gates and no device of the stack is left to hold
+* the difference. About 15 uA (gmid nfet_g5v0d10v5 tt L=4 vgs=1.5: 5.9 uA/um)
+* empties a charged 2.5 nF load in a few hundred microseconds.
+xpd    E Q VSS VSS        sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
 * Anode switch
 * 80 um keeps the drop under 0.15 V at 504 uA with only VSTIM - VSTIM_LO - |Vtp|
 * of gate drive in ss_cold (gmid pfet_g5v0d10v5 ss_cold L=0.5 vgs=2.3: 58 uA/um
