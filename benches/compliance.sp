@@ -32,6 +32,10 @@ sshort nmid e0 ctl 0 loadswitch
 vctl   ctl 0 pwl(0 1 24u 1 24.01u 0)
 .model loadswitch sw vt=0.5 vh=0.1 ron=0.01 roff=1e12
 
+* The electrodes and the load start empty, so the analog state at t = 0 does
+* not rest on an operating point.
+.ic v(e0)=0 v(e1)=0 v(nload)=0 v(nmid)=0
+
 .save i(vload) v(e0) v(e1) v(dropout)
 .tran 20n 37.8u
 .meas tran i_low_load  avg i(vload) from=17.2374u to=23.2469u

@@ -26,6 +26,9 @@ vstate0 st0 0 pwl(0.00000u {vdd} 7.41147u {vdd} 7.41347u 0 33.22257u 0 33.22457u
 vload  e1 nload 0
 rload  nload nmid 40k
 cload  nmid e0 2.5n
+* The electrodes and the load start empty, so the analog state at t = 0 does
+* not rest on an operating point.
+.ic v(e0)=0 v(e1)=0 v(nload)=0 v(nmid)=0
 
 .save i(vload) i(vvdd) i(vvstim)
 .tran 20n 66.8u

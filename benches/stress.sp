@@ -17,6 +17,9 @@ stress: device stress from VDD absent through an aborted and a low-code pulse at
 vvstim vstim 0 {vstim}
 vvdd   vdd   0 pwl(0 0 20u 0 21u {vdd})
 .ic v(xdut.xano0.la)={vstim-3} v(xdut.xano0.lb)={vstim} v(xdut.xano1.la)={vstim-3} v(xdut.xano1.lb)={vstim}
+* Both electrodes and the load start empty, so no figure rests on the levels
+* that an operating point would pick for them.
+.ic v(e0)=0 v(e1)=0 v(nload)=0
 
 * State sequence
 * Falling edge k of CLK is at tclk0 + 36.873 ns + k x 73.746 ns. RESET at
