@@ -204,7 +204,7 @@ class Layout:
         self.rect("met3", x - 0.14, y - 1.0, x + UNIT + 0.14, y + UNIT + 0.14)
         centre = x + UNIT / 2
         if dummy:
-            # top plate shorted to the bottom plate, so the unit drops out of the match
+            # top plate shorted to the bottom plate, which dummy_ties takes to VSS
             self.cuts("via3", centre - 0.8, y + 0.9, centre + 0.8, y + 2.5, 0.2, 0.2)
             self.cuts("via3", centre - 0.8, y - 0.75, centre + 0.8, y - 0.35, 0.2, 0.2)
             self.rect("met4", centre - 1.0, y - 0.85, centre + 1.0, y + 2.7)
@@ -233,7 +233,7 @@ TRACK_Y = {
     "VDD": -12.0, "RG": -13.5, "IBUS": -15.0, "BLD": -16.5, "GND_EN": -18.0,
     "SEL_EN": -19.5, "BLD_EN": -21.0, "VSS": -22.5,
 }
-TRACK_START = 105.0
+DUMMY_TIE_X = 103.0
 STACK_X = 120.0
 STACK_Y = [5.0, 28.9, 52.8, 76.7]
 STACK_GATES = ["VON", "G2", "G3", "G4"]
@@ -258,10 +258,34 @@ def divider(layout):
             continue
         top, bottom = PLATES[row[active[0]]]
         first = active[0] * COLUMN_PITCH
-        layout.rect("met4", first + UNIT / 2 - 1.0, y + 5.4, BUS_X[top] + 0.25, y + 7.4)
-        layout.via(BUS_X[top], y + 6.4, "met3", "met4")
+        last = active[-1] * COLUMN_PITCH + UNIT / 2 + 1.0
+        layout.rect("met4", first + UNIT / 2 - 1.0, y + 5.4, last, y + 7.4)
+
+        # Past the last active unit the top strip runs in the gap above the row.
+        # Over a dummy's capm it would couple its gate node to VSS.
+        layout.rect("met4", last - 0.6, y + 5.4, last, y + 9.0)
+        layout.rect("met4", last - 0.6, y + 8.4, BUS_X[top] + 0.25, y + 9.0)
+        layout.via(BUS_X[top], y + 8.7, "met3", "met4")
         layout.rect("met2", first + 0.3, y - 0.85, BUS_X[bottom] + 0.25, y - 0.25)
         layout.via(BUS_X[bottom], y - 0.55, "met2", "met3")
+
+
+def dummy_ties(layout):
+    """Bottom plates of neighbouring dummies joined on met3, and one strap down to VSS."""
+    rows = divider_rows()
+    for r, row in enumerate(rows):
+        for c, group in enumerate(row):
+            if group:
+                continue
+            x, y = c * COLUMN_PITCH, r * ROW_PITCH
+            if c + 1 < len(row) and row[c + 1] is None:
+                layout.rect("met3", x + UNIT, y + 1.0, x + COLUMN_PITCH, y + UNIT - 1.0)
+            if r + 1 < len(rows) and rows[r + 1][c] is None:
+                layout.rect("met3", x + 1.0, y + UNIT, x + UNIT - 1.0, y + ROW_PITCH)
+
+    # the corner dummy at the bottom right drops to the VSS track
+    layout.rect("met3", DUMMY_TIE_X - 0.5, TRACK_Y["VSS"], DUMMY_TIE_X + 0.5, -0.5)
+    reach("VSS", DUMMY_TIE_X)
 
 
 def stack(layout):
@@ -297,6 +321,7 @@ def stack(layout):
         else:
             layout.wire("met2", [(route_x, (s_bottom + s_top) / 2), (route_x, TRACK_Y["BOT"])], 0.3)
             layout.via(route_x, TRACK_Y["BOT"], "met2", "met3")
+            reach("BOT", route_x)
 
     # electrode onto the top drain
     top = terminals[-1]
@@ -320,23 +345,31 @@ def buses(layout):
         layout.rect("met3", x - 0.4, low, x + 0.4, 91.0)
     for net, x in BUS_X.items():
         layout.label("met3", net, x, 45.0)
+        if net in TRACK_Y:
+            reach(net, x)
 
 
-def tracks(layout, reach):
+# Each track runs from the first terminal of its net to the last.
+SPAN = {}
+
+
+def reach(net, x):
+    low, high = SPAN.get(net, (x, x))
+    SPAN[net] = (min(low, x), max(high, x))
+
+
+def tracks(layout):
     for net, y in TRACK_Y.items():
-        start = BUS_X.get(net, TRACK_START)
-        end = reach[net] + 0.5
-        layout.rect("met3", start - 0.4, y - 0.3, end, y + 0.3)
+        low, high = SPAN[net]
+        start, end = low - 0.5, high + 0.5
+        layout.rect("met3", start, y - 0.3, end, y + 0.3)
         if net in ("VDD", "VSS", "VBN", "RG", "IBUS", "GND_EN", "SEL_EN", "BLD_EN", "BOT", "BLD"):
             layout.label("met3", net, end - 1.0, y)
 
 
-REACH = {}
-
-
 def terminal(layout, point, net):
     x, y = point
-    REACH[net] = max(REACH.get(net, 0.0), x)
+    reach(net, x)
     layout.via(x, y, "met1", "met2")
     layout.wire("met2", [(x, y), (x, TRACK_Y[net])], 0.3)
     layout.via(x, TRACK_Y[net], "met2", "met3")
@@ -387,7 +420,7 @@ def lower_row(layout):
         x = device(layout, x, 4.0, 16.0, 1, ("VBN", "VON", "VSS"))
     x = device(layout, x, 2.0, 16.0, 1, ("VBN", "BLD", "VSS"))
     x = device(layout, x, 0.42, 0.15, 1, ("BLD_EN", "BOT", "BLD"))
-    x = device(layout, x, 5.0, 0.5, 1, ("GND_EN", "BOT", "VSS"))
+    x = device(layout, x, 6.0, 0.5, 2, ("GND_EN", "BOT", "VSS"))
     x = device(layout, x, 10.0, 0.15, 3, ("SEL_EN", "BOT", "IBUS"))
     end = x + 2.0
 
@@ -401,15 +434,14 @@ def lower_row(layout):
 
 
 def build(path):
+    SPAN.clear()
     layout = Layout("yb_hva")
     divider(layout)
+    dummy_ties(layout)
     stack(layout)
     buses(layout)
-    end = lower_row(layout)
-    REACH["BOT"] = max(REACH.get("BOT", 0.0), STACK_X + 9.5)
-    for net in ("G4", "G3", "G2", "VON"):
-        REACH[net] = max(REACH[net], BUS_X[net])
-    tracks(layout, REACH)
+    lower_row(layout)
+    tracks(layout)
     Path(path).parent.mkdir(parents=True, exist_ok=True)
     layout.library.write_gds(path)
 

@@ -7,6 +7,7 @@ import sys
 from pathlib import Path
 
 MOSFET = re.compile(r"sky130_fd_pr__[np]fet_\w+$")
+CAPACITOR = re.compile(r"sky130_fd_pr__cap_mim_m[34]_[12]$")
 SUMMED = ("w", "ad", "as", "pd", "ps")
 
 
@@ -37,17 +38,27 @@ def parameters(words):
     return values
 
 
+def shorted_capacitor(words):
+    if len(words) < 3 or words[1] != words[2]:
+        return False
+    name = words[0].lower()
+    return name.startswith("c") or (name.startswith("x") and len(words) > 3 and bool(CAPACITOR.match(words[3])))
+
+
 def merge(text):
     """The netlist with MOSFETs of equal model, length and terminals joined.
 
     Drain and source may be swapped between fingers. Widths, areas and
     perimeters add up, which is exact for a capacitance-only extraction.
+    Capacitors with both plates on one net (the tied dummies) are dropped.
     """
     lines = logical_lines(text)
     groups = {}
     order = []
     for index, line in enumerate(lines):
         words = line.split()
+        if shorted_capacitor(words):
+            continue
         model_at = next((position for position, word in enumerate(words) if MOSFET.match(word)), None)
         if not words or not words[0].lower().startswith("x") or model_at != 5:
             order.append(("line", line))

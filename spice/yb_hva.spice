@@ -22,7 +22,9 @@ xcon4  VSS VON VSS VSS   sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.5
 * Gate divider
 * Units of 0.125 pF, 10:14:15:16 from the electrode down. The extra unit on the
 * electrode side makes up for the gate parasitics of the drawn array, and the
-* lower units are larger so the three gate steps come out equal.
+* lower units are larger so the three gate steps come out equal. The 44 dummy
+* units around the drawn array have both plates on VSS and are left out here,
+* because LVS drops a device whose terminals are shorted.
 xca_1   G4  E   sky130_fd_pr__cap_mim_m3_1 w=7.9 l=7.9
 xca_2   G4  E   sky130_fd_pr__cap_mim_m3_1 w=7.9 l=7.9
 xca_3   G4  E   sky130_fd_pr__cap_mim_m3_1 w=7.9 l=7.9
@@ -97,11 +99,12 @@ xr3    G3 RG VON VSS     sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 
 xr2    G2 RG VON VSS     sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Ground, select and bleed
-* The ground device limits near 1 mA (gmid nfet_01v8 tt L=0.5 Vgs=1.8 V
-* id/W=1.96e-04), which holds BOT near V_ON - Vgs while a high electrode is
-* pulled down. It must also pass the 504 uA of a passive phase, which the block
-* testbench does not run.
-xgnd   BOT GND_EN VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* The ground device is driven from a rail of about 1.2 V and passes about
+* 0.9 mA there (nfet_01v8 L=0.5 tt, operating point at Vgs 1.2 V and Vds 1 V:
+* 74 uA/um), which holds BOT near V_ON - Vgs while a high electrode is pulled
+* down. It must also pass the 504 uA of a passive phase, which the block
+* testbench does not run. It is drawn as two 6 um fingers.
+xgnd   BOT GND_EN VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.5 ad=1.74 as=3.48 pd=12.58 ps=25.16
 xsel   BOT SEL_EN IBUS VSS sky130_fd_pr__nfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.6 ps=60.6
 xbsw   BOT BLD_EN BLD VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xbld   BLD VBN VSS VSS   sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58

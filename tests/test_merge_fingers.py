@@ -21,7 +21,10 @@ X2 a g b vss {NFET} ad=1 pd=4 as=1 ps=4 w=10 l=0.5
 X3 a b b vss {NFET} ad=1 pd=4 as=1 ps=4 w=10 l=0.15
 X4 g a sky130_fd_pr__cap_mim_m3_1 l=7.9 w=7.9
 X5 g a sky130_fd_pr__cap_mim_m3_1 l=7.9 w=7.9
+X6 vss vss sky130_fd_pr__cap_mim_m3_1 l=7.9 w=7.9
+X7 b g b vss sky130_fd_pr__nfet_01v8 ad=1 pd=4 as=1 ps=4 w=1 l=1
 C0 a vss 1.5f
+C1 vss vss 0.2f
 .ends
 """
 
@@ -59,6 +62,16 @@ def test_other_elements_are_kept():
     assert text.splitlines()[1] == ".subckt cell a b g vss"
 
 
+def test_shorted_capacitors_are_dropped():
+    text = merge_fingers.merge(NETLIST)
+    merged = devices(text)
+    assert "X6" not in merged
+    assert "C1 vss vss" not in text
+    # a MOSFET with drain on source is a device, not a dummy capacitor
+    assert merged["X7"][1:5] == ["b", "g", "b", "vss"]
+    assert text.count("cap_mim_m3_1") == 2
+
+
 def test_garbled_device_fails():
     with pytest.raises(merge_fingers.MergeError, match="X0"):
         merge_fingers.merge(NETLIST.replace("w=10 l=0.15\nX1", "l=0.15\nX1", 1))
@@ -70,5 +83,5 @@ def test_command_line(tmp_path):
     source = tmp_path / "cell.spice"
     source.write_text(NETLIST)
     assert merge_fingers.main([str(source), str(tmp_path / "merged.spice")]) == 0
-    assert (tmp_path / "merged.spice").read_text().count(NFET) == 3
+    assert (tmp_path / "merged.spice").read_text().count(NFET) == 4
     assert merge_fingers.main([str(tmp_path / "none.spice"), str(tmp_path / "x.spice")]) == 1
