@@ -69,6 +69,7 @@ vvtrim vtrim 0 0.6
 vtest  tsrc  0 0.6
 rtest  tsrc  test 1k
 cdrop  dropout 0 10f
+cready ready   0 10f
 
 * Electrode pads
 cpad0  e0 0 1p
@@ -76,4 +77,4 @@ cpad1  e1 0 1p
 
 xdut vdd 0 vstim e0 e1 iref clk rst_n state3 state2 state1 state0
 + code5 code4 code3 code2 code1 code0 range tl4 tl3 tl2 tl1 tl0 th4 th3 th2 th1 th0
-+ test vtrim dropout yb_channel
++ test vtrim dropout ready yb_channel

@@ -8,12 +8,12 @@
 // the first event and both are 1 in REST.
 module yb_ctrl_cosim (
   input  logic [13:0] pins_in,
-  output logic [28:0] pins_out
+  output logic [29:0] pins_out
 );
 
   logic G0, G1, S0, S1, A0, A1, F0, F1, RDIV, ENL, ENH, BEN, OI, OT;
   logic BL5, BL4, BL3, BL2, BL1, BL0, BH5, BH4, BH3, BH2, BH1, BH0;
-  logic CEN, CSEL, DROPOUT;
+  logic CEN, CSEL, DROPOUT, READY;
 
   yb_ctrl logic_core (
     .CLK    (pins_in[13]), .RST_N  (pins_in[12]),
@@ -26,11 +26,11 @@ module yb_ctrl_cosim (
     .RDIV (RDIV), .ENL (ENL), .ENH (ENH), .BEN (BEN), .OI (OI), .OT (OT),
     .BL5 (BL5), .BL4 (BL4), .BL3 (BL3), .BL2 (BL2), .BL1 (BL1), .BL0 (BL0),
     .BH5 (BH5), .BH4 (BH4), .BH3 (BH3), .BH2 (BH2), .BH1 (BH1), .BH0 (BH0),
-    .CEN (CEN), .CSEL (CSEL), .DROPOUT (DROPOUT)
+    .CEN (CEN), .CSEL (CSEL), .DROPOUT (DROPOUT), .READY (READY)
   );
 
   assign pins_out = {!G0, !G1, S0, S1, A0, A1, F0, F1, RDIV, ENL, ENH, BEN, OI, OT,
                      BL5, BL4, BL3, BL2, BL1, BL0, BH5, BH4, BH3, BH2, BH1, BH0,
-                     CEN, CSEL, DROPOUT};
+                     CEN, CSEL, DROPOUT, READY};
 
 endmodule

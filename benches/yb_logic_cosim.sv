@@ -4,19 +4,20 @@
 `timescale 1ns / 1ps
 
 // ngspice's ivlng bridge maps one input vector and one output vector, each MSB
-// first. Only the outputs that the trim testbench loads leave, 31 bits in all.
-// With all 45 outputs the transient stalled, in one vector at its first step and
-// in two vectors about a hundred times slower than the 29 outputs of yb_ctrl.
+// first. Only the outputs that the trim testbench loads leave, and READY, 32
+// bits in all. With all 45 outputs the transient stalled, in one vector at its
+// first step and in two vectors about a hundred times slower than the 29 outputs
+// that yb_ctrl then had.
 // TRIM_Q is left out, because TL and TH carry the search register of their
 // range until the trim state ends.
 module yb_logic_cosim (
   input  logic [23:0] pins_in,
-  output logic [30:0] pins_out
+  output logic [31:0] pins_out
 );
 
   logic G0, G1, S0, S1, A0, A1, F0, F1, RDIV, ENL, ENH, BEN, OI, OT;
   logic BL5, BL4, BL3, BL2, BL1, BL0, BH5, BH4, BH3, BH2, BH1, BH0;
-  logic CEN, CSEL, DROPOUT, TRIM_DONE;
+  logic CEN, CSEL, DROPOUT, TRIM_DONE, READY;
   logic [4:0] TL, TH, TRIM_Q;
 
   yb_logic logic_top (
@@ -33,11 +34,11 @@ module yb_logic_cosim (
     .BL5 (BL5), .BL4 (BL4), .BL3 (BL3), .BL2 (BL2), .BL1 (BL1), .BL0 (BL0),
     .BH5 (BH5), .BH4 (BH4), .BH3 (BH3), .BH2 (BH2), .BH1 (BH1), .BH0 (BH0),
     .CEN (CEN), .CSEL (CSEL), .DROPOUT (DROPOUT),
-    .TL (TL), .TH (TH), .TRIM_DONE (TRIM_DONE), .TRIM_Q (TRIM_Q)
+    .TL (TL), .TH (TH), .TRIM_DONE (TRIM_DONE), .TRIM_Q (TRIM_Q), .READY (READY)
   );
 
   assign pins_out = {ENL, ENH, BEN, OI, OT,
                      BL5, BL4, BL3, BL2, BL1, BL0, BH5, BH4, BH3, BH2, BH1, BH0,
-                     CEN, CSEL, DROPOUT, TL, TH, TRIM_DONE};
+                     CEN, CSEL, DROPOUT, TL, TH, TRIM_DONE, READY};
 
 endmodule

@@ -121,6 +121,11 @@ The pins of the channel are listed in the following table. Logic pins are
      - output
      - 0 to VDD
      - IBUS fell below V_DO in the phase
+   * - READY
+     - logic
+     - output
+     - 0 to VDD
+     - divider restored since RST_N, pulses accepted
    * - TRIM_DONE, TRIM_Q[4:0]
      - logic
      - output

@@ -45,7 +45,8 @@ module yb_ctrl (
   output logic BH0,
   output logic CEN,
   output logic CSEL,
-  output logic DROPOUT
+  output logic DROPOUT,
+  output logic READY
 );
 
   // ------------------------------------------------------------------------------
@@ -83,6 +84,7 @@ module yb_ctrl (
   logic [7:0] age;
   logic [7:0] rest_age;
   logic       rdiv_q;
+  logic       ready;
   logic       drop_sample;
   logic       drop_last;
   logic       dropout;
@@ -90,8 +92,13 @@ module yb_ctrl (
   wire [3:0] state_in = {STATE3, STATE2, STATE1, STATE0};
   wire [5:0] code_in  = {CODE5, CODE4, CODE3, CODE2, CODE1, CODE0};
 
-  // codes 12 to 15 are taken as REST when accepted
-  wire [3:0] state_decoded = (state_in[3] && state_in[2]) ? REST : state_in;
+  // Codes 12 to 15 are taken as REST when accepted. Until the first divider
+  // restore after RST_N, only RESET, REST and the trim states are accepted,
+  // because the stack gates are not yet set and an electrode would float.
+  wire       unknown_code  = state_in[3] && state_in[2];
+  wire       needs_divider = !(state_in == RESET || state_in == REST ||
+                               state_in == TRIM_LO || state_in == TRIM_HI);
+  wire [3:0] state_decoded = (unknown_code || (needs_divider && !ready)) ? REST : state_in;
   wire       change        = (state_in == sample) && (state_decoded != state);
   wire [3:0] state_next    = change ? state_decoded : state;
 
@@ -129,6 +136,7 @@ module yb_ctrl (
       age       <= '0;
       rest_age  <= '0;
       rdiv_q    <= 1'b0;
+      ready     <= 1'b0;
       drop_last <= 1'b0;
       dropout   <= 1'b0;
     end else begin
@@ -144,6 +152,7 @@ module yb_ctrl (
 
       // REST and RESET both restore the divider once the dwell has passed
       rdiv_q  <= rest_next && rest_age_next >= 8'(REST_DWELL);
+      ready   <= ready || rdiv_q;
       dropout <= phase && !change && (dropout || drop_pair);
     end
   end
@@ -166,7 +175,8 @@ module yb_ctrl (
   assign F0 = state == PH_B && fast;
   assign F1 = state == PH_A && fast;
 
-  assign RDIV = rdiv_q;
+  assign RDIV  = rdiv_q;
+  assign READY = ready;
 
   // CODE and RANGE are static while a pulse runs, so they reach the bit
   // enables without a register. Every other output comes from registers only.

@@ -51,7 +51,8 @@ module yb_logic (
   output logic [4:0] TL,
   output logic [4:0] TH,
   output logic       TRIM_DONE,
-  output logic [4:0] TRIM_Q
+  output logic [4:0] TRIM_Q,
+  output logic       READY
 );
 
   logic cen_control, deciding;
@@ -61,7 +62,7 @@ module yb_logic (
     .CODE5, .CODE4, .CODE3, .CODE2, .CODE1, .CODE0, .DROP,
     .G0, .G1, .S0, .S1, .A0, .A1, .F0, .F1, .RDIV, .ENL, .ENH, .BEN, .OI, .OT,
     .BL5, .BL4, .BL3, .BL2, .BL1, .BL0, .BH5, .BH4, .BH3, .BH2, .BH1, .BH0,
-    .CEN (cen_control), .CSEL, .DROPOUT
+    .CEN (cen_control), .CSEL, .DROPOUT, .READY
   );
 
   // The trim states are the only ones with OT set, and each enables the bias of

@@ -4,7 +4,7 @@
 .subckt yb_channel VDD VSS VSTIM E0 E1 IREF CLK RST_N STATE3 STATE2 STATE1 STATE0
 + CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 RANGE
 + TRIM_LO4 TRIM_LO3 TRIM_LO2 TRIM_LO1 TRIM_LO0 TRIM_HI4 TRIM_HI3 TRIM_HI2 TRIM_HI1 TRIM_HI0
-+ TEST VTRIM DROPOUT
++ TEST VTRIM DROPOUT READY
 
 * Clock buffer
 * The comparator and the logic take CLK from a kit clock buffer, so the pin's
@@ -14,7 +14,7 @@ xclkb  CLK VSS VSS VDD VDD CLKB sky130_fd_sc_hd__clkbuf_4
 * Control logic
 xctrl  VDD VSS CLKB RST_N STATE3 STATE2 STATE1 STATE0 RANGE CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 DROP
 + G0 G1 S0 S1 A0 A1 F0 F1 RDIV ENL ENH BEN OI OT BL5 BL4 BL3 BL2 BL1 BL0 BH5 BH4 BH3 BH2 BH1 BH0
-+ CEN CSEL DROPOUT yb_ctrl
++ CEN CSEL DROPOUT READY yb_ctrl
 
 xnonov VDD VSS G0 G1 S0 S1 A0 A1 RDIV CSEL BEN
 + GD0 GD1 SD0 SD1 AD0 AD0_N AD1 AD1_N RDIV_N CSEL_N BEN_N yb_nonov

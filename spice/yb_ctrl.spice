@@ -2,7 +2,7 @@
 * yb_ctrl.spice  control logic co-simulated behind kit cells
 * ------------------------------------------------------------------------------
 .subckt yb_ctrl VDD VSS CLK RST_N STATE3 STATE2 STATE1 STATE0 RANGE CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 DROP
-+ G0 G1 S0 S1 A0 A1 F0 F1 RDIV ENL ENH BEN OI OT BL5 BL4 BL3 BL2 BL1 BL0 BH5 BH4 BH3 BH2 BH1 BH0 CEN CSEL DROPOUT
++ G0 G1 S0 S1 A0 A1 F0 F1 RDIV ENL ENH BEN OI OT BL5 BL4 BL3 BL2 BL1 BL0 BH5 BH4 BH3 BH2 BH1 BH0 CEN CSEL DROPOUT READY
 
 * Input pins
 * Each input carries the Liberty capacitance of the cell that the flow places
@@ -31,10 +31,10 @@ cin_drop     DROP     VSS 2.2f
 aib [b_clk RST_N STATE3 STATE2 STATE1 STATE0 RANGE CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 DROP]
 + [d_clk d_rst_n d_state3 d_state2 d_state1 d_state0 d_range d_code5 d_code4 d_code3 d_code2 d_code1 d_code0 d_drop] yb_ctrl_adc
 artl [d_clk d_rst_n d_state3 d_state2 d_state1 d_state0 d_range d_code5 d_code4 d_code3 d_code2 d_code1 d_code0 d_drop]
-+ [q_g0 q_g1 q_s0 q_s1 q_a0 q_a1 q_f0 q_f1 q_rdiv q_enl q_enh q_ben q_oi q_ot q_bl5 q_bl4 q_bl3 q_bl2 q_bl1 q_bl0 q_bh5 q_bh4 q_bh3 q_bh2 q_bh1 q_bh0 q_cen q_csel q_dropout] yb_ctrl_rtl
++ [q_g0 q_g1 q_s0 q_s1 q_a0 q_a1 q_f0 q_f1 q_rdiv q_enl q_enh q_ben q_oi q_ot q_bl5 q_bl4 q_bl3 q_bl2 q_bl1 q_bl0 q_bh5 q_bh4 q_bh3 q_bh2 q_bh1 q_bh0 q_cen q_csel q_dropout q_ready] yb_ctrl_rtl
 aobg [q_g0 q_g1] [o_g0 o_g1] yb_ctrl_dac
-aob [q_s0 q_s1 q_a0 q_a1 q_f0 q_f1 q_rdiv q_enl q_enh q_ben q_oi q_ot q_bl5 q_bl4 q_bl3 q_bl2 q_bl1 q_bl0 q_bh5 q_bh4 q_bh3 q_bh2 q_bh1 q_bh0 q_cen q_csel q_dropout]
-+ [o_s0 o_s1 o_a0 o_a1 o_f0 o_f1 o_rdiv o_enl o_enh o_ben o_oi o_ot o_bl5 o_bl4 o_bl3 o_bl2 o_bl1 o_bl0 o_bh5 o_bh4 o_bh3 o_bh2 o_bh1 o_bh0 o_cen o_csel o_dropout] yb_ctrl_dacn
+aob [q_s0 q_s1 q_a0 q_a1 q_f0 q_f1 q_rdiv q_enl q_enh q_ben q_oi q_ot q_bl5 q_bl4 q_bl3 q_bl2 q_bl1 q_bl0 q_bh5 q_bh4 q_bh3 q_bh2 q_bh1 q_bh0 q_cen q_csel q_dropout q_ready]
++ [o_s0 o_s1 o_a0 o_a1 o_f0 o_f1 o_rdiv o_enl o_enh o_ben o_oi o_ot o_bl5 o_bl4 o_bl3 o_bl2 o_bl1 o_bl0 o_bh5 o_bh4 o_bh3 o_bh2 o_bh1 o_bh0 o_cen o_csel o_dropout o_ready] yb_ctrl_dacn
 
 * Output drivers
 * Every output leaves through a kit inverter. yb_ctrl_dacn inverts the levels
@@ -70,4 +70,5 @@ xob_bh0      o_bh0      VSS VSS VDD VDD BH0      sky130_fd_sc_hd__inv_1
 xob_cen      o_cen      VSS VSS VDD VDD CEN      sky130_fd_sc_hd__inv_1
 xob_csel     o_csel     VSS VSS VDD VDD CSEL     sky130_fd_sc_hd__inv_1
 xob_dropout  o_dropout  VSS VSS VDD VDD DROPOUT  sky130_fd_sc_hd__inv_1
+xob_ready    o_ready    VSS VSS VDD VDD READY    sky130_fd_sc_hd__inv_1
 .ends yb_ctrl

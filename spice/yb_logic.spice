@@ -4,7 +4,7 @@
 .subckt yb_logic VDD VSS CLK RST_N STATE3 STATE2 STATE1 STATE0 RANGE CODE5 CODE4 CODE3 CODE2 CODE1
 + CODE0 DROP TRIM_LO4 TRIM_LO3 TRIM_LO2 TRIM_LO1 TRIM_LO0 TRIM_HI4 TRIM_HI3 TRIM_HI2 TRIM_HI1
 + TRIM_HI0 ENL ENH BEN OI OT BL5 BL4 BL3 BL2 BL1 BL0 BH5 BH4 BH3 BH2 BH1 BH0 CEN CSEL DROPOUT TL4
-+ TL3 TL2 TL1 TL0 TH4 TH3 TH2 TH1 TH0 TRIM_DONE
++ TL3 TL2 TL1 TL0 TH4 TH3 TH2 TH1 TH0 TRIM_DONE READY
 
 * Input pins
 * Each input carries the Liberty capacitance of the cell that the flow places
@@ -52,13 +52,13 @@ artl [d_clk d_rst_n d_state3 d_state2 d_state1 d_state0 d_range d_code5 d_code4 
 + d_trim_hi3 d_trim_hi2 d_trim_hi1 d_trim_hi0]
 + [q_enl q_enh q_ben q_oi q_ot q_bl5 q_bl4 q_bl3 q_bl2 q_bl1 q_bl0 q_bh5 q_bh4 q_bh3 q_bh2 q_bh1
 + q_bh0 q_cen q_csel q_dropout q_tl4 q_tl3 q_tl2 q_tl1 q_tl0 q_th4 q_th3 q_th2 q_th1 q_th0
-+ q_trim_done] yb_logic_rtl
++ q_trim_done q_ready] yb_logic_rtl
 aob [q_enl q_enh q_ben q_oi q_ot q_bl5 q_bl4 q_bl3 q_bl2 q_bl1 q_bl0 q_bh5 q_bh4 q_bh3 q_bh2 q_bh1
 + q_bh0 q_cen q_csel q_dropout q_tl4 q_tl3 q_tl2 q_tl1 q_tl0 q_th4 q_th3 q_th2 q_th1 q_th0
-+ q_trim_done]
++ q_trim_done q_ready]
 + [o_enl o_enh o_ben o_oi o_ot o_bl5 o_bl4 o_bl3 o_bl2 o_bl1 o_bl0 o_bh5 o_bh4 o_bh3 o_bh2 o_bh1
 + o_bh0 o_cen o_csel o_dropout o_tl4 o_tl3 o_tl2 o_tl1 o_tl0 o_th4 o_th3 o_th2 o_th1 o_th0
-+ o_trim_done] yb_logic_dacn
++ o_trim_done o_ready] yb_logic_dacn
 
 * Output drivers
 * Every output leaves through a kit inverter. yb_logic_dacn inverts the levels
@@ -95,4 +95,5 @@ xob_th2        o_th2        VSS VSS VDD VDD TH2        sky130_fd_sc_hd__inv_1
 xob_th1        o_th1        VSS VSS VDD VDD TH1        sky130_fd_sc_hd__inv_1
 xob_th0        o_th0        VSS VSS VDD VDD TH0        sky130_fd_sc_hd__inv_1
 xob_trim_done  o_trim_done  VSS VSS VDD VDD TRIM_DONE  sky130_fd_sc_hd__inv_1
+xob_ready      o_ready      VSS VSS VDD VDD READY      sky130_fd_sc_hd__inv_1
 .ends yb_logic

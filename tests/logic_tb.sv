@@ -96,7 +96,7 @@ module logic_tb;
     logic       g0, g1, s0, s1, a0, a1, f0, f1, rdiv;
     logic       enl, enh, ben, oi, ot;
     logic [5:0] bl, bh;
-    logic       cen, csel, dropout;
+    logic       cen, csel, dropout, ready;
   } outputs_t;
 
   typedef struct packed {
@@ -157,7 +157,8 @@ module logic_tb;
     .TL        (trim_actual.tl),
     .TH        (trim_actual.th),
     .TRIM_DONE (trim_actual.done),
-    .TRIM_Q    (trim_actual.q)
+    .TRIM_Q    (trim_actual.q),
+    .READY     (actual.ready)
   );
 
   // ------------------------------------------------------------------------------
@@ -205,12 +206,24 @@ module logic_tb;
   // Expected outputs
   // ------------------------------------------------------------------------------
 
+  // READY follows the first rising edge that finds RDIV high, and RST_N clears it
+  logic divider_restored = 1'b0;
+
+  always @(posedge clk or negedge rst_n) begin
+    if (!rst_n)
+      divider_restored <= 1'b0;
+    else if (actual.rdiv === 1'b1)
+      divider_restored <= 1'b1;
+  end
+
   // Steady outputs of a code, past the fast-slew window and with the latch clear
   function automatic outputs_t row(input int state_code, input logic high_range,
                                    input logic [5:0] bits);
     outputs_t expected = '0;
     logic     bias     = 1'b0;
     logic     dac      = 1'b0;
+
+    expected.ready = divider_restored;
 
     case (state_code)
       RESET, REST, 12, 13, 14, 15: begin
@@ -268,7 +281,7 @@ module logic_tb;
   string names [$bits(outputs_t)] = '{
     "G0", "G1", "S0", "S1", "A0", "A1", "F0", "F1", "RDIV", "ENL", "ENH", "BEN", "OI", "OT",
     "BL5", "BL4", "BL3", "BL2", "BL1", "BL0", "BH5", "BH4", "BH3", "BH2", "BH1", "BH0",
-    "CEN", "CSEL", "DROPOUT"
+    "CEN", "CSEL", "DROPOUT", "READY"
   };
 
   // Outside a search of its own range, each DAC trim follows its pins
@@ -338,7 +351,20 @@ module logic_tb;
   task automatic power_on_reset();
     rst_n = 1'b0;
     clocks(3);
+    check_value("READY in RST_N", actual.ready, 0);
     rst_n = 1'b1;
+  endtask
+
+  // REST until READY, which must come within the dwell and one clock more
+  task automatic wait_ready();
+    int waited = 1;
+
+    enter(REST, 1);
+    while (actual.ready !== 1'b1 && waited <= DWELL + 1) begin
+      clocks(1);
+      waited++;
+    end
+    check_value("READY within the dwell", actual.ready, 1);
   endtask
 
   // ------------------------------------------------------------------------------
@@ -347,6 +373,9 @@ module logic_tb;
 
   task automatic test_reset();
     outputs_t expected;
+    int       elapsed = 0;
+    int       held_codes [8] = '{ARM, GAP, PH_A, PH_A_PASSIVE, PH_B, PH_B_PASSIVE,
+                                 HOLD_E0, HOLD_E1};
 
     // inputs sit on a phase code with DROP high while RST_N is low
     clocks(1);
@@ -354,25 +383,55 @@ module logic_tb;
     check_trim("reset held, trim", '{pins_lo, pins_hi, 1'b0, 5'(NOMINAL)});
     clocks(2);
     check("reset held, third clock", row(REST, 1'b0, 6'd0));
+    check_value("READY in reset", actual.ready, 0);
     rst_n = 1'b1;
     clocks(1);
     check("reset released, sample pending", row(REST, 1'b0, 6'd0));
     clocks(1);
+    check("phase held off after reset", row(REST, 1'b0, 6'd0));
+    elapsed = 2;
+    drop = 1'b0;
+
+    // every code that drives an electrode or the DAC waits for READY
+    foreach (held_codes[index]) begin
+      enter(held_codes[index], 2);
+      check($sformatf("code %0d before READY, accepted", held_codes[index]),
+            row(REST, 1'b0, 6'd0));
+      clocks(6);
+      check($sformatf("code %0d before READY, held", held_codes[index]),
+            row(REST, 1'b0, 6'd0));
+      elapsed += 8;
+    end
+
+    // the dwell still counts from RST_N, and ARM follows READY
+    enter(ARM, DWELL - elapsed);
+    expected = row(REST, 1'b0, 6'd0);
+    expected.rdiv = 1'b1;
+    check("ARM held at the dwell after RST_N", expected);
+    check_value("READY at the dwell after RST_N", actual.ready, 0);
+    clocks(1);
+    expected.ready = 1'b1;
+    check("ARM held as READY rises", expected);
+    clocks(1);
+    check("ARM accepted after READY", row(ARM, 1'b0, 6'd0));
+    enter(PH_A, 2);
     expected = row(PH_A, 1'b0, CODE_LO);
     expected.f1 = 1'b1;
-    check("phase accepted after reset", expected);
+    check("phase accepted after READY", expected);
 
     // asynchronous reset between edges
     #10;
     rst_n = 1'b0;
     #10;
     check("asynchronous reset", row(REST, 1'b0, 6'd0));
-    drop = 1'b0;
+    check_value("READY cleared by RST_N", actual.ready, 0);
     state_in = 4'(REST);
     clocks(2);
     rst_n = 1'b1;
     clocks(4);
     check("rest after reset", row(REST, 1'b0, 6'd0));
+    check_value("READY low after RST_N", actual.ready, 0);
+    wait_ready();
   endtask
 
   task automatic test_table();
@@ -519,13 +578,17 @@ module logic_tb;
     clocks(1);
     check("REST after TRIM_LO, dwell passed", restored);
 
-    // RST_N restarts the dwell
+    // RST_N restarts the dwell, and READY rises one clock after RDIV
     enter(REST, 20);
     power_on_reset();
     clocks(DWELL - 1);
     check("REST one clock short of the dwell after RST_N", row(REST, 1'b0, 6'd0));
     clocks(1);
+    restored.ready = 1'b0;
     check("REST after the dwell from RST_N", restored);
+    clocks(1);
+    restored.ready = 1'b1;
+    check("READY after the dwell from RST_N", restored);
     enter(GAP, 4);
   endtask
 
@@ -894,6 +957,7 @@ module logic_tb;
       check_trim($sformatf("after RST_N, RANGE %0d", high_range), idle_trim());
     end
 
+    // the trim states need no divider restore, so both searches run before READY
     run_search(1'b0, ANSWER_LO);
     run_search(1'b1, ANSWER_HI);
 
@@ -906,9 +970,11 @@ module logic_tb;
 
     // the pins keep driving the DAC through a pulse
     code = CODE_HI;
+    wait_ready();
     enter(ARM, 4);
     enter(PH_A, 30);
     check_trim("in PH_A after the searches", idle_trim());
+    check("in PH_A after the searches", row(PH_A, range_sel, CODE_HI));
     enter(GAP, 4);
     pins_lo = 5'd7;
     pins_hi = 5'd30;
@@ -984,6 +1050,7 @@ module logic_tb;
     code = CODE_HI;
     for (int state_code = 0; state_code < 16; state_code++) begin
       test_resistor = state_code == TRIM_HI ? R_TEST_HI : R_TEST_LO;
+      wait_ready();
       enter(GAP, 4);
       enter(state_code, SEARCH_CLOCKS + 8);
       #10;
@@ -1002,6 +1069,7 @@ module logic_tb;
       rst_n = 1'b1;
       clocks(2);
       check($sformatf("RST_N released after code %0d", state_code), row(REST, 1'b0, code));
+      check_value($sformatf("READY after RST_N in code %0d", state_code), actual.ready, 0);
     end
     from_model = 1'b0;
     code = CODE_LO;

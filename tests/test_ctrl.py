@@ -67,6 +67,15 @@ FAULTS = {
                            "{CODE0, CODE1, CODE2, CODE3, CODE4, CODE5}"),
     "trim dropout not registered": ("(trim && drop_last)", "(trim && drop_sample)"),
     "range ignored by the bias": ("(bias && !RANGE)", "(bias)"),
+    "phases accepted before READY": ("(needs_divider && !ready)", "1'b0"),
+    "ARM accepted before READY": ("state_in == RESET || state_in == REST ||",
+                                  "state_in == RESET || state_in == REST || state_in == ARM ||"),
+    "HOLD accepted before READY": ("state_in == RESET || state_in == REST ||",
+                                   "state_in == RESET || state_in == REST || state_in == HOLD_E1 ||"),
+    "trim states held until READY": ("state_in == TRIM_LO || state_in == TRIM_HI", "1'b0"),
+    "READY without a restore": ("ready   <= ready || rdiv_q;", "ready   <= 1'b1;"),
+    "READY falls with RDIV": ("ready   <= ready || rdiv_q;", "ready   <= rdiv_q;"),
+    "READY set by RST_N": ("ready     <= 1'b0;", "ready     <= 1'b1;"),
 }
 
 
@@ -114,7 +123,7 @@ def test_mapped_cells(mapped):
     forbidden = re.compile(r"sky130_fd_sc_hd__(dl|sdf|sdl|edf|sed|clk|lpflow)")
     assert not [cell for cell in cells if forbidden.match(cell)]
     flops = [cell for cell in cells if cell.startswith("sky130_fd_sc_hd__df")]
-    assert len(flops) == 28
+    assert len(flops) == 29
 
 
 def test_bench_passes_on_cells(mapped, tmp_path):

@@ -227,3 +227,11 @@ def test_reset_test_catches_missing_reset(tmp_path):
     result, figures = run_logic(folder, "reset")
     assert result.returncode == 0, result.stderr
     assert figures["unknown_outputs"] > 0
+
+
+def test_reset_test_catches_ready_without_reset(tmp_path):
+    folder = project_copy(tmp_path)
+    mutate(folder, "rtl/yb_ctrl.sv", [("      ready     <= 1'b0;\n", "")])
+    result, figures = run_logic(folder, "reset")
+    assert result.returncode == 0, result.stderr
+    assert figures["unknown_outputs"] > 0

@@ -284,7 +284,7 @@ def search_fixture(span, stored, image):
               "+ code5 code4 code3 code2 code1 code0 drop",
               "+ sl4 sl3 sl2 sl1 sl0 sh4 sh3 sh2 sh1 sh0",
               "+ enl enh ben oi ot bl5 bl4 bl3 bl2 bl1 bl0 bh5 bh4 bh3 bh2 bh1 bh0",
-              "+ cen csel dropout tl4 tl3 tl2 tl1 tl0 th4 th3 th2 th1 th0 done yb_logic",
+              "+ cen csel dropout tl4 tl3 tl2 tl1 tl0 th4 th3 th2 th1 th0 done ready yb_logic",
               "xinben ben 0 0 vdd vdd ben_n sky130_fd_sc_hd__inv_1",
               "xincsel csel 0 0 vdd vdd csel_n sky130_fd_sc_hd__inv_1",
               "cdropout dropout 0 10f"]

@@ -176,6 +176,12 @@ a blocking stack drift by up to 6.9 V/s through the reset switches' junctions, a
 reaches 1.98 V after 0.22 s (yb_hva leakage run, schematic). A REST of at least 10 us must therefore
 come at least every 0.2 s, which a pulse train with such a REST between its pulses meets.
 
+READY is low after RST_N and rises one clock after the first divider restore, 137 clocks after the
+release of RST_N when REST or RESET is held from it. Until READY is high, ARM, GAP, the four phase
+states and both HOLD states are decoded as REST, because the stack gates are not set before the first
+restore and a pulse would float the electrodes. RESET, REST and the trim states are decoded as usual,
+and READY stays high until the next RST_N.
+
 DROPOUT is cleared on entering a phase and acted on after two consecutive comparator decisions. It
 is ignored for the first 1.5 us of an active phase, where the anode is still rising, and for the first
 0.5 us of a passive phase. The comparator decides on the rising edge of CLK and the logic takes its
