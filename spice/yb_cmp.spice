@@ -34,6 +34,13 @@ xrop   OP  CKD VSS VSS     sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12
 xron   ON  CKD VSS VSS     sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xrpp   PP  CKD VSS VSS     sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xrpn   PN  CKD VSS VSS     sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* The reset devices dump their channel charge into PP, PN, OP and ON as they
+* turn off. 12 fF on each node keeps that step near 60 mV, where it took PP
+* 0.15 V below ground, and still lets the latch decide in about 1 ns.
+xcpp   PP  VSS             sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
+xcpn   PN  VSS             sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
+xcop   OP  VSS             sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
+xcon   ON  VSS             sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
 
 * Reset release
 * The reset devices take CKB through two inverters, so PP and PN stay held
