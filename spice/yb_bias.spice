@@ -52,60 +52,66 @@ xipth0    TH0_N  TH0    VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2
 xinth0    TH0_N  TH0    VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * ------------------------------------------------------------------------------
+* Trim reference
+* ------------------------------------------------------------------------------
+* Every trim leg is a single 0.42/20 pfet on a diode of its own, 42 of the
+* same device at 0.87 uA, so a leg of weight one carries 21 nA, 1% of the
+* low-range full scale. A leg has no inner node, and its drain always sees an
+* nfet that is on, so the drain is refilled from either side while VPTRIM
+* settles after VDD comes up. A small node reached only through pfets is
+* pulled several volts below ground there, as the long channel beside it turns
+* on.
+xntrim    VPTRIM VBN    VSS    VSS  sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdtrim    VPTRIM VPTRIM VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=20 m=42 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* ------------------------------------------------------------------------------
 * Low-range unit bias
 * ------------------------------------------------------------------------------
-* The base leg is 84% of full scale. A trim unit is four 0.42/20 pfets in series,
-* about 20 nA or 1% of the 2 uA that the two diodes take at code 16. The binary
-* trim weights are copies made with m, which share one mismatch draw. Their
-* matching is of no concern: a step is 1% of full scale and the search settles
-* on whatever the steps are, while separate copies tripled the simulation cost of
-* the cell. Every leg runs at all times: a deselected trim unit and a disabled
-* range are steered into VSS through a pfet, which holds the leg's drain about
-* one threshold up, near its working voltage. An opened leg would float its
-* stack and swing VPT when it closes again.
+* The base leg is 84% of full scale and a trim unit 1% of the 2 uA that the
+* two diodes take at code 16. The binary trim weights are copies made with m,
+* which share one mismatch draw. Their matching is of no concern: a step is 1%
+* of full scale and the search settles on whatever the steps are, while
+* separate copies tripled the simulation cost of the cell.
+*
+* Every leg runs at all times. A deselected trim leg and a disabled range are
+* steered into VSS through an nfet. Each select is a transmission gate, because
+* its pfet alone cannot refill a drain pulled below ground and its nfet alone
+* does not turn on at ss_cold with LB near 1 V.
 xlb0      LB     VPT    VDD    VDD  sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xlb1      LB     VPT    VDD    VDD  sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xlbs      LB     ENL_N  VB_LO  VDD  sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xlbx      LB     ENL    VSS    VDD  sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xlbn      LB     ENL    VB_LO  VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xlbx      LB     ENL_N  VSS    VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-xlt0a     LA0    VPT    VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xlt0b     LC0    VPT    LA0    VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xlt0c     LD0    VPT    LC0    VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xlt0d     LT0    VPT    LD0    VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xlt0      LT0    VPTRIM VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xls0      LB     TL0_N  LT0    VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xlx0      VSS    TL0    LT0    VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xln0      LB     TL0    LT0    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xlx0      VSS    TL0_N  LT0    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-xlt1a     LA1    VPT    VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=20 m=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xlt1b     LC1    VPT    LA1    VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=20 m=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xlt1c     LD1    VPT    LC1    VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=20 m=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xlt1d     LT1    VPT    LD1    VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=20 m=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xlt1      LT1    VPTRIM VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=20 m=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xls1      LB     TL1_N  LT1    VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xlx1      VSS    TL1    LT1    VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xln1      LB     TL1    LT1    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xlx1      VSS    TL1_N  LT1    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-xlt2a     LA2    VPT    VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=20 m=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xlt2b     LC2    VPT    LA2    VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=20 m=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xlt2c     LD2    VPT    LC2    VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=20 m=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xlt2d     LT2    VPT    LD2    VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=20 m=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xlt2      LT2    VPTRIM VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=20 m=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xls2      LB     TL2_N  LT2    VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xlx2      VSS    TL2    LT2    VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xln2      LB     TL2    LT2    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xlx2      VSS    TL2_N  LT2    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-xlt3a     LA3    VPT    VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=20 m=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xlt3b     LC3    VPT    LA3    VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=20 m=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xlt3c     LD3    VPT    LC3    VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=20 m=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xlt3d     LT3    VPT    LD3    VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=20 m=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xlt3      LT3    VPTRIM VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=20 m=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xls3      LB     TL3_N  LT3    VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xlx3      VSS    TL3    LT3    VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xln3      LB     TL3    LT3    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xlx3      VSS    TL3_N  LT3    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-xlt4a     LA4    VPT    VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=20 m=16 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xlt4b     LC4    VPT    LA4    VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=20 m=16 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xlt4c     LD4    VPT    LC4    VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=20 m=16 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xlt4d     LT4    VPT    LD4    VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=20 m=16 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xlt4      LT4    VPTRIM VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=20 m=16 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xls4      LB     TL4_N  LT4    VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xlx4      VSS    TL4    LT4    VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xln4      LB     TL4    LT4    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xlx4      VSS    TL4_N  LT4    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * Low-range diodes
 * Two near copies of the 0.5/4 unit (gmid nfet_01v8 tt L=4 id/W=2e-06). W is
-* 0.49 um so that trim code 16 gives full scale at tt.
+* 0.49 um so that trim code 16 gives full scale at tt: an operating point with a
+* unit's drain at 0.3 V gives 1.000 uA at code 16 and 0.97% a step.
 xdlo0     VB_LO  VB_LO  VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.49 l=4 ad=0.142 as=0.142 pd=1.56 ps=1.56
 xdlo1     VB_LO  VB_LO  VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.49 l=4 ad=0.142 as=0.142 pd=1.56 ps=1.56
 
@@ -114,44 +120,46 @@ xdlo1     VB_LO  VB_LO  VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.49 l=4 ad=0.142 
 * ------------------------------------------------------------------------------
 * The same base leg four times over into a diode of half a unit, so a unit takes
 * 8 uA from 4 uA of bias and the diode's small gate keeps VB_HI fast. A trim
-* unit is two 0.42/20 pfets in series, about 40 nA or 1% of the 4 uA that the
+* unit is two legs of the low range, about 40 nA or 1% of the 4 uA that the
 * diode takes at code 16. The trim weights are copies made with m, as above.
 xhb0      HB     VPT    VDD    VDD  sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xhb1      HB     VPT    VDD    VDD  sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xhb2      HB     VPT    VDD    VDD  sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xhb3      HB     VPT    VDD    VDD  sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xhbs      HB     ENH_N  VB_HI  VDD  sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xhbx      HB     ENH    VSS    VDD  sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xhbn      HB     ENH    VB_HI  VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xhbx      HB     ENH_N  VSS    VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-xht0a     HA0    VPT    VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xht0b     HT0    VPT    HA0    VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xht0      HT0    VPTRIM VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=20 m=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xhs0      HB     TH0_N  HT0    VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xhx0      VSS    TH0    HT0    VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xhn0      HB     TH0    HT0    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xhx0      VSS    TH0_N  HT0    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-xht1a     HA1    VPT    VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=20 m=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xht1b     HT1    VPT    HA1    VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=20 m=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xht1      HT1    VPTRIM VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=20 m=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xhs1      HB     TH1_N  HT1    VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xhx1      VSS    TH1    HT1    VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xhn1      HB     TH1    HT1    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xhx1      VSS    TH1_N  HT1    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-xht2a     HA2    VPT    VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=20 m=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xht2b     HT2    VPT    HA2    VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=20 m=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xht2      HT2    VPTRIM VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=20 m=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xhs2      HB     TH2_N  HT2    VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xhx2      VSS    TH2    HT2    VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xhn2      HB     TH2    HT2    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xhx2      VSS    TH2_N  HT2    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-xht3a     HA3    VPT    VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=20 m=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xht3b     HT3    VPT    HA3    VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=20 m=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xht3      HT3    VPTRIM VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=20 m=16 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xhs3      HB     TH3_N  HT3    VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xhx3      VSS    TH3    HT3    VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xhn3      HB     TH3    HT3    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xhx3      VSS    TH3_N  HT3    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-xht4a     HA4    VPT    VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=20 m=16 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xht4b     HT4    VPT    HA4    VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=20 m=16 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xht4      HT4    VPTRIM VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=20 m=32 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xhs4      HB     TH4_N  HT4    VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xhx4      VSS    TH4    HT4    VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xhn4      HB     TH4    HT4    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xhx4      VSS    TH4_N  HT4    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * High-range diode
 * About half a 2/2 unit at 4 uA (gmid nfet_01v8 tt L=2 id/W=4e-06). W is
-* 1.05 um so that trim code 16 gives full scale at tt.
-xdhi      VB_HI  VB_HI  VSS    VSS  sky130_fd_pr__nfet_01v8 w=1.05 l=2 ad=0.304 as=0.304 pd=2.68 ps=2.68
+* 1.045 um so that trim code 16 gives full scale at tt: the same operating point
+* gives 8.08 uA at code 16 and 0.96% a step.
+xdhi      VB_HI  VB_HI  VSS    VSS  sky130_fd_pr__nfet_01v8 w=1.045 l=2 ad=0.303 as=0.303 pd=2.67 ps=2.67
 
 * ------------------------------------------------------------------------------
 * Headroom references
