@@ -420,7 +420,7 @@ def lower_row(layout):
         x = device(layout, x, 4.0, 16.0, 1, ("VBN", "VON", "VSS"))
     x = device(layout, x, 2.0, 16.0, 1, ("VBN", "BLD", "VSS"))
     x = device(layout, x, 0.42, 0.15, 1, ("BLD_EN", "BOT", "BLD"))
-    x = device(layout, x, 6.0, 0.5, 2, ("GND_EN", "BOT", "VSS"))
+    x = device(layout, x, 9.0, 0.5, 2, ("GND_EN", "BOT", "VSS"))
     x = device(layout, x, 10.0, 0.15, 3, ("SEL_EN", "BOT", "IBUS"))
     end = x + 2.0
 

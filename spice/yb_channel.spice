@@ -46,4 +46,38 @@ cwrg   RG       VSS 80f
 cwiref IREF     VSS 100f
 cwvbn  VBN      VSS 150f
 cwtest TEST     VSS 50f
+
+* Logic outputs
+* Each enable runs from the logic to its analog block. The estimate also keeps
+* the Miller kick of a kit inverter's output under a fast flop edge inside the
+* rails (inv_1 at ff, 70 C and 1.89 V overshot VDD by 0.12 V into 2 fF and by
+* 0.03 V into 20 fF).
+cwg0   G0       VSS 20f
+cwg1   G1       VSS 20f
+cws0   S0       VSS 20f
+cws1   S1       VSS 20f
+cwa0   A0       VSS 20f
+cwa1   A1       VSS 20f
+cwf0   F0       VSS 20f
+cwf1   F1       VSS 20f
+cwrdiv RDIV     VSS 20f
+cwenl  ENL      VSS 20f
+cwenh  ENH      VSS 20f
+cwben  BEN      VSS 20f
+cwoi   OI       VSS 20f
+cwot   OT       VSS 20f
+cwcen  CEN      VSS 20f
+cwcsel CSEL     VSS 20f
+cwbl5  BL5      VSS 20f
+cwbl4  BL4      VSS 20f
+cwbl3  BL3      VSS 20f
+cwbl2  BL2      VSS 20f
+cwbl1  BL1      VSS 20f
+cwbl0  BL0      VSS 20f
+cwbh5  BH5      VSS 20f
+cwbh4  BH4      VSS 20f
+cwbh3  BH3      VSS 20f
+cwbh2  BH2      VSS 20f
+cwbh1  BH1      VSS 20f
+cwbh0  BH0      VSS 20f
 .ends yb_channel

@@ -13,11 +13,20 @@ xmtn   VTRIM CSEL  INN VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 
 xcip   VSS INP VSS VSS     sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xcin   VSS INN VSS VSS     sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
+* IBUS clamp
+* IBUS has no DC path outside the phases, and the leakage of a select switch
+* whose adapter is pulled below ground drew it to -0.24 V at ff_hot. It is held
+* at VSS whenever the comparator is idle.
+xcbp   CENB CEN VDD VDD    sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.42 ps=2.42
+xcbn   CENB CEN VSS VSS    sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xibc   IBUS CENB VSS VSS   sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
 * Clock gate
 xgp1   CKB CLK VDD VDD     sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xgp2   CKB CEN VDD VDD     sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xgn1   CKB CLK GX  VSS     sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xgn2   GX  CEN VSS VSS     sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xckb   CKB VSS             sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 
 * StrongARM
 * 8/0.5 input pair for an offset sigma near 2.5 mV, at gm/ID 9.5 with 20 uA a
@@ -35,22 +44,25 @@ xron   ON  CKD VSS VSS     sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12
 xrpp   PP  CKD VSS VSS     sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xrpn   PN  CKD VSS VSS     sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * The reset devices dump their channel charge into PP, PN, OP and ON as they
-* turn off. 12 fF on each node keeps that step near 60 mV, where it took PP
-* 0.15 V below ground, and still lets the latch decide in about 1 ns.
-xcpp   PP  VSS             sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
-xcpn   PN  VSS             sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
-xcop   OP  VSS             sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
-xcon   ON  VSS             sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
+* turn off. 25 fF on each node keeps that step near 50 mV at ff_hot, where it
+* took PP 0.15 V below ground, and the latch still decides in about 1.3 ns.
+xcpp   PP  VSS             sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
+xcpn   PN  VSS             sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
+xcop   OP  VSS             sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
+xcon   ON  VSS             sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
 
 * Reset release
 * The reset devices take CKB through two inverters, so PP and PN stay held
-* while the tail turns on, and the long pull-down of the second inverter lets
-* them go over about half a nanosecond. Released together with a fast edge,
-* their channel charge took PP and PN 0.23 V below ground.
+* while the tail turns on, and the long pull-down of the second inverter with
+* 32 fF lets them go over about a nanosecond. Released together with a fast
+* edge, their channel charge took PP and PN 0.23 V below ground. The loads on
+* CKB and CKD keep the Miller kick of each clock edge inside the rails at
+* ff_hot, where VDD leaves 90 mV to the 1.98 V limit.
 xkp1   CKI CKB VDD VDD     sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.42 ps=2.42
 xkn1   CKI CKB VSS VSS     sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xkp2   CKD CKI VDD VDD     sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.42 ps=2.42
 xkn2   CKD CKI VSS VSS     sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xckd   CKD VSS             sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 
 * Output latch
 * Cross-coupled inverters, set through QB by OP (INP below INN) and reset

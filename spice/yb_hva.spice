@@ -99,12 +99,13 @@ xr3    G3 RG VON VSS     sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 
 xr2    G2 RG VON VSS     sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Ground, select and bleed
-* The ground device is driven from a rail of 1.2 to 1.45 V and passes about
-* 0.9 mA at 1.2 V (nfet_01v8 L=0.5 tt, operating point at Vgs 1.2 V and Vds 1 V:
-* 74 uA/um), which holds BOT near V_ON - Vgs while a high electrode is pulled
-* down. It must also pass the 504 uA of a passive phase, which the block
-* testbench does not run. It is drawn as two 6 um fingers.
-xgnd   BOT GND_EN VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.5 ad=1.74 as=3.48 pd=12.58 ps=25.16
+* The ground device is driven from a rail of 1.11 V (ss_cold) to 1.36 V
+* (ff_hot). At 18 um it still discharges a load at about 0.9 mA at ss_cold, so
+* the restore dwell leaves the electrode near ground after an aborted phase,
+* and BOT stays near V_ON - Vgs while a high electrode is pulled down. It must
+* also pass the 504 uA of a passive phase, which the block testbench does not
+* run. It is drawn as two 9 um fingers on one drain.
+xgnd   BOT GND_EN VSS VSS sky130_fd_pr__nfet_01v8 w=18 l=0.5 ad=2.61 as=5.22 pd=18.58 ps=37.16
 xsel   BOT SEL_EN IBUS VSS sky130_fd_pr__nfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.6 ps=60.6
 xbsw   BOT BLD_EN BLD VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xbld   BLD VBN VSS VSS   sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
