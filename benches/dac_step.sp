@@ -93,7 +93,7 @@ xbias  vdd 0 iref vpt vpb vb_lo vb_hi vreg vdo enl enh
 xdac   ibus test 0 vb_lo vb_hi cg sum oi ot
 + bl5 bl4 bl3 bl2 bl1 bl0 bh5 bh4 bh3 bh2 bh1 bh0 yb_dac
 xboost vdd 0 vpb vreg sum cg ben ben_n yb_booster
-xcmp   vdd 0 clk cen csel csel_n ibus vdo test vtrim drop yb_cmp
+xcmp   vdd 0 clk cen csel csel_n ibus vdo test vtrim drop ben_n yb_cmp
 
 * Load current out to the parent
 hload  iload 0 vload 1

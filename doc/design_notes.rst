@@ -593,10 +593,13 @@ adapter's node capacitance (the model measures 2.29 pF on the cathode).
 Second attempt: 5.53 V (tt) and 5.32 V (ss_cold) on the trim-leg stacks of
 yb_bias about 3 us after VDD comes up. VPT settles from near VDD to its working
 level over about 10 us, because 1 uA discharges some 15 pF of trim-leg gates,
-and while it does, the inner nodes of the long stacks swing to -3.7 V. Those
-nodes carry almost no current, and the kit's xpart=0 charge split then moves
-their charge without conserving it; no path in the circuit can take them below
-ground. A slower VDD ramp (5 us instead of 1 us) gave the same -3.8 V (stress
+and while it does, the inner nodes of the long stacks swing to -3.7 V. This was
+first put down to the kit's charge model, which is wrong: the terminal charges
+of the worst device sum to zero, and tighter tolerances, gear and other model
+options gave the same figure. The channel of the adjacent long device takes
+its charge from a node of a few femtofarads as it turns on, and only pfet paths,
+which stop conducting about a threshold above ground, could refill it (section
+8.1 has the fix). A slower VDD ramp (5 us instead of 1 us) gave the same -3.8 V (stress
 run cut at 30 us, tt). The booster tail (2.62 V at the ARM entry) and the
 comparator input pair (2.29 V) show the same effect. Among devices whose nodes
 are driven, the worst is the adapter's ground device: while REST discharges
@@ -614,10 +617,8 @@ stack nodes then swung further: 9.47 V on xhs3 and xht3b at 20.85 us, so it
 was removed. One 0.42/80 (low range) or 0.42/40 (high range) pfet per trim leg
 would leave no inner node, but the continuous model set of the sign-off takes
 no pfet_01v8 longer than 20 um ("could not find a valid modelname", while the
-binned kit library accepts it), so the stacks stay. The row stays open with
-the second attempt's figures. The artefact needs a leg whose nodes carry
-current at every instant, for example legs biased from a separate diode that
-settles with VDD, which is left for the next round.
+binned kit library accepts it), so the stacks stay. The row stayed open with
+the second attempt's figures until the legs were rebuilt (section 8.1).
 
 5.4 Load current before the pulse
 ---------------------------------
@@ -922,3 +923,116 @@ failed: the OpenROAD flow under logic_flow inherited the jobserver flags and
 stopped on a missing floorplan target. The two sign-offs run one after the
 other again.
 
+
+8. Device ratings from power-up to an aborted pulse
+===================================================
+
+The stress runs of this section are ``signoff sim`` runs of the stress and
+stress_start commands with the extracted adapter and every other block as its
+schematic, at VSTIM 7 V. Each device over 1.98 V was listed from the run's
+saved node voltages, and each failure was fixed at its cause, first on the
+shortest run that showed it.
+
+8.1 Trim legs
+-------------
+
+Each trim leg of yb_bias is now one 0.42/20 pfet whose gate sits on VPTRIM, a
+0.42/20 diode (m=42) fed 0.87 uA by a 2/16 nfet on VBN. The weights are copies
+made with m (1 to 16 in the low range, 2 to 32 in the high). Every select is a
+transmission gate and every dump an nfet to VSS, so each switched node always
+has an nfet that conducts. Selects of nfets alone, as first proposed, stayed
+off at ss_cold (LB at 1.41 V, unit current unchanged from code 0 to 31). With
+m=50 the trim step was 0.82 to 0.84% of full scale at all three corners, and
+m=42 gives 0.97% (low) and 0.96% (high) at tt. The VB_HI diode went from
+1.05 to 1.045 um to keep code 16 at full scale. The stress runs at tt, ss_cold
+and ff_hot show no yb_bias device above 1.98 V (1.913 V worst at tt), where the
+old legs gave 5.53 V. At tt the trim search found codes 16 and 16 (0.57% and
+0.30%), dnl read 0.36 and 0.33 LSB at worst over the 30 samples, and pulse_hi
+read 42.6 uA of overhead.
+
+8.2 Ground gates and the aborted pulse
+--------------------------------------
+
+The ground gates now swing to VGR, made in yb_nonov by an lvt follower from VDD
+with its body at VSS and a 1 uA sink. VGR reads 1.11 V at ss_cold, 1.23 V at
+tt and 1.36 V at ff_hot. A ground device that sources current holds VGR plus
+the depth of its drain below ground, 1.36 + 0.30 V at ff_hot.
+
+The first try kept the ground device at 12 um. At ss_cold it then discharged
+the aborted pulse's load at 0.61 mA, the restore came 136 clocks later with E1
+still at 1.38 V, and the divider restored at that level put 2.47 V on E1's top
+stack device when the low-code pulse later lifted E1 to 7.14 V (stress, ss_cold,
+10.8 us above 1.98 V). At 18 um the discharge runs at 0.92 mA at ss_cold and E1
+is at 0.29 V at the restore, so the dwell of 136 clocks stands. At ff_hot the
+same device carries about 1.3 mA, and hva_stress_lv, which pulls the ground
+against an electrode held at VSTIM + 0.5 V, reads 1.897 V.
+
+IBUS has no DC path outside the phases. At ff_hot the leakage of E0's select
+switch, whose bottom node sat at -0.30 V, drew it to -0.24 V, and the
+comparator's input switch held 2.13 V from IBUS to its gate for 11 us. The
+comparator now holds IBUS at VSS through a 1/0.5 nfet whenever it is idle.
+
+8.3 Stack without VDD
+---------------------
+
+With VDD absent V_ON falls to 0 V within a few microseconds, because the 200 um
+lvt diode from VDD leaks it away, and the gate nodes have no DC path while RG is
+held low. The state of the stack then depended on where the operating point
+put the electrodes. Each anode now pulls its electrode to VSS through a 2/4
+g5v0d10v5 nfet gated by its hold-off signal Q, which is high only while VDD is
+absent, so every terminal of the stack comes to rest at 0 V. stress starts
+both electrodes and the load at 0 V. stress_start starts E1 at VSTIM, E0 at
+VSTIM/2 and V_ON at VDD - 0.4 V, with each gate on the divider's ratios from
+V_ON to its electrode (0.272, 0.544 and 0.827 from G2 up, read from the gate
+steps of the stress run). The common mode of the load falls within 5 us, E0
+stops about 0.3 V below ground on its junctions, E1 empties slowly, and REST
+after VDD comes up discharges the rest before the first restore.
+
+8.4 Booster tail
+----------------
+
+The booster's tail switch sat between VDD and the tail sources. At the ARM
+entry the tail devices formed their channels from TL, which fell to -0.82 V
+while VPB was kicked up by 0.26 V (2.62 V in stress at tt). The switch now sits
+at the tail's drain, so the tail's gate and sources never move. With the
+switch open the drain node TD had no path while VDD came up and fell to
+-0.77 V, so a 0.5 pF MIM from TD to VDD supplies that charge. The booster
+bench reads 86.4 deg of phase margin at tt.
+
+8.5 Comparator
+--------------
+
+The NOR latch after the StrongARM left the middle node of each pfet stack
+floating, and a switching gate kicked it 0.33 V past VDD (2.12 V). The latch
+is now two cross-coupled inverters set and reset by nfets from OP and ON,
+with no stacked device. Its set and reset devices are 0.42/0.5 and each side
+carries 12 fF, so a fast edge on one side no longer kicks the other below
+ground.
+
+The reset devices of PP, PN, OP and ON dumped their channel charge into those
+nodes as they turned off, down to -0.23 V. They now take a delayed and slowed
+copy of CKB (CKD, two inverters with a 0.42/1 pull-down and 32 fF), and PP, PN,
+OP and ON each carry 25 fF. In a block run at ff, 70 C and 1.89 V the internal
+nodes stay within -0.055 and 1.929 V, and a decision takes 1.1 to 1.4 ns.
+
+8.6 Logic output edges at ff_hot
+--------------------------------
+
+At ff_hot VDD is 1.89 V and leaves 90 mV to the 1.98 V limit. A kit inv_1 with
+a 50 ps input edge overshot VDD by 0.12 V into 2 fF and by 0.03 V into 20 fF
+(ngspice, ff, 70 C, with reltol 2e-3 and 1e-4 alike), and a dfrtp_1's output
+edge into such a load is 27 to 42 ps in the ff Liberty. The logic outputs had
+no wire estimate in yb_channel, so each inverter that drives an enable kicked
+its output past a rail. Each logic output now carries the 20 fF of an estimated
+route to its block.
+
+8.7 Defined start
+-----------------
+
+With the dummies tied, the operating point of every whole-channel testbench
+converges without the transient fallback, and pulse_hi, pulse_lo and
+compliance start with both electrodes and the load at 0 V by .ic. pulse_hi at
+tt read 0.469% of charge mismatch in the sign-off of commit 853cf1d, with the
+electrodes floating at about 1.35 V from the fallback operating point, and
+0.249% with the defined start and the changes of this section (schematic run at
+tt, extracted adapter, before the trim legs of section 8.1).

@@ -411,3 +411,141 @@ below. None of them changes a locked limit.
      - The PH_A of that pulse is 9 us, so the handover starts about 2 us
        into the passive phase and the cathode reaches 7.26 V at tt.
      - stress
+
+5. Findings of the third landing
+================================
+
+The channel as landed was signed off again from a clean clone and read as a
+design review, with stress and pulse_hi rerun and their inner nodes saved. Rows
+marked *next* belong to the handover, phase-start, trim, reset and model work
+that follows and are listed in ``signoff/pending``. The figures of the covering
+runs are in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 26 10 35 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix as built, or the reason for none
+     - Covered by
+   * - R29
+     - ``.ci/run`` in a clean clone stopped in pytest, because the plot
+       script imports matplotlib, which only a hand install had provided.
+     - a fresh machine cannot pass CI
+     - The Makefile builds a fresh virtual environment (build/venv) with
+       every package that anything in the project imports, and puts it first
+       on the path of every recipe and of every command that signoff starts.
+       ``.ci/run`` removes any old one first.
+     - ``.ci/run`` in a clean clone
+   * - R30
+     - The trim legs of yb_bias were stacks of 0.42/20 pfets with pfet
+       selects and dumps. While VPT settled after power-up their inner nodes
+       fell to -3.7 V, because only one-way pfet paths could refill them
+       (5.53 V in stress at tt).
+     - blocks stress_lv
+     - Each trim leg is one 0.42/20 pfet on its own diode (VPTRIM, 0.87 uA),
+       with weights of 1 to 16 (low range) and 2 to 32 (high range). Every
+       select is a transmission gate and every dump an nfet to VSS, so each
+       switched node always has a conducting nfet. nfet-only selects were
+       tried and stay off at ss_cold. Trim step 0.97% (low) and 0.96% (high)
+       at tt.
+     - stress at every corner, trim, dnl, overhead
+   * - R31
+     - REST after an aborted 504 uA pulse: E1's ground path sinks about
+       1 mA, E0's ground device carries it in reverse with its gate at VDD,
+       BOT0 sits at -0.42 V and the device holds 2.20 V from drain to gate.
+       IBUS follows BOT0 through the select switch and the comparator's
+       input switch holds 2.15 V.
+     - destroys devices
+     - The ground gates swing to VGR, an lvt follower one threshold under
+       VDD (1.11 V at ss_cold, 1.23 V at tt, 1.36 V at ff_hot), and the ground
+       device is 18 um wide. The comparator holds IBUS at VSS whenever it is
+       idle. The restore dwell stays at 136 clocks, since the load of the
+       aborted pulse is below 0.3 V at the restore at ss_cold.
+     - stress at every corner, hva, the aborted pulse of stress
+   * - R32
+     - With VDD absent the electrodes sat at 2.4 to 2.6 V where the operating
+       point put them, while the stack gates stayed at 0 V (2.60 V on the top
+       device for 32 us).
+     - destroys devices
+     - With VDD absent each anode's hold-off signal also pulls its electrode
+       to VSS (about 15 uA), so the stack comes to rest with every terminal
+       at 0 V. stress starts both electrodes and the load at 0 V by .ic, and
+       stress_start starts E1 at VSTIM and E0 at VSTIM/2 with the divider
+       charged to match.
+     - stress and stress_start at every corner
+   * - R33
+     - The passive handover is open loop, so the cathode's node charge
+       passes through the load at the ground release (I_load +2.1 to +2.2%).
+     - blocks settle_hi
+     - *next*: a regulated handover.
+     - settle_hi (pending)
+   * - R34
+     - The adapter's 44 dummy MIM units floated, so every whole-channel
+       operating point failed and fell back to a transient one with the
+       electrodes at about 1.35 V.
+     - simulation trust, floating node in the IP
+     - Both plates of every dummy are tied to VSS in layout/hva.py, and every
+       whole-channel testbench starts with the electrodes and the load at
+       0 V. No log shows the fallback note.
+     - pulse_hi, pulse_lo, compliance and stress logs
+   * - R35
+     - The DAC's cascode gate drifts in ARM and GAP, so the phase-start
+       charge depends on their length.
+     - charge balance at other timing
+     - *next*
+     - charge_balance_hi (pending)
+   * - R36
+     - A pulse asked within 136 clocks of RST_N ran with the dividers never
+       restored (3.83 V on the top stack device for 53 us).
+     - destroys devices
+     - Until a restore has completed since RST_N, ARM, GAP, the phases and
+       the HOLD states decode as REST, and the new output READY stays low.
+     - logic_tb, stress_start (PH_A asked at clock 60)
+   * - R37
+     - The model's tests compare charges with an absolute tolerance that
+       swallows every femtocoulomb term.
+     - the model's tests cannot fail
+     - *next*
+     - pytest (pending)
+   * - R38
+     - The trim search lands up to one step under the target.
+     - trim accuracy
+     - *next*
+     - trim (pending)
+   * - R39
+     - RST_N is released with no synchronizer.
+     - logic upset at reset
+     - *next*
+     - logic_reset (pending)
+   * - R40
+     - Every track of layout/hva.py started at x = 104.6 um, and the BLD
+       track's coupling to GND_EN set the 1.936 V of hva_stress_lv at
+       ff_hot.
+     - hva_stress_lv margin
+     - Each track runs from its net's first terminal to its last (1,141 fF
+       of wiring against 1,389 fF). Each row's top-plate strip leaves the row
+       after its last active unit, so the tied dummies add little to the
+       gate nodes.
+     - hva at every corner
+   * - R41
+     - The divider is grouped in rows rather than common-centroid, each stack
+       device has one tap strip rather than a ring, and ports have no pin
+       shapes.
+     - matching and robustness
+     - *next*
+     - hva (pending)
+   * - R42
+     - The datasheet mixed the figures of three commits.
+     - the datasheet misleads
+     - *next*: one sign-off behind every figure. The README's results of
+       this round come from one clean-clone run.
+     - reading (pending)
+   * - R43
+     - The stress_lv row called its figure an artefact, and the ci-time row
+       cited a run that a clean clone did not repeat.
+     - pending list untrue
+     - Each pending row states what the last run shows, with the run named.
+     - reading

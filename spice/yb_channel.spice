@@ -25,7 +25,7 @@ xbias  VDD VSS IREF VPT VPB VB_LO VB_HI VREG VDO ENL ENH
 xdac   IBUS TEST VSS VB_LO VB_HI CG SUM OI OT
 + BL5 BL4 BL3 BL2 BL1 BL0 BH5 BH4 BH3 BH2 BH1 BH0 yb_dac
 xboost VDD VSS VPB VREG SUM CG BEN BEN_N yb_booster
-xcmp   VDD VSS CLKB CEN CSEL CSEL_N IBUS VDO TEST VTRIM DROP yb_cmp
+xcmp   VDD VSS CLKB CEN CSEL CSEL_N IBUS VDO TEST VTRIM DROP BEN_N yb_cmp
 
 * High-voltage side
 xclamp VSTIM VSTIM_LO VDD VSS VBN RDIV_N RG yb_clamp

@@ -1,7 +1,7 @@
 * ------------------------------------------------------------------------------
 * yb_cmp.spice  PMOS StrongARM with input mux and SR latch
 * ------------------------------------------------------------------------------
-.subckt yb_cmp VDD VSS CLK CEN CSEL CSEL_N IBUS VDO TEST VTRIM DROP
+.subckt yb_cmp VDD VSS CLK CEN CSEL CSEL_N IBUS VDO TEST VTRIM DROP BEN_N
 
 * Input mux and isolation
 * The long switches and 0.54 pF form a 0.1 us RC, so kickback charge returns to
@@ -14,12 +14,12 @@ xcip   VSS INP VSS VSS     sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16
 xcin   VSS INN VSS VSS     sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * IBUS clamp
-* IBUS has no DC path outside the phases, and the leakage of a select switch
-* whose adapter is pulled below ground drew it to -0.24 V at ff_hot. It is held
-* at VSS whenever the comparator is idle.
-xcbp   CENB CEN VDD VDD    sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.42 ps=2.42
-xcbn   CENB CEN VSS VSS    sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xibc   IBUS CENB VSS VSS   sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* IBUS has no DC path while the DAC is unbiased, and the leakage of a select
+* switch whose adapter is pulled below ground drew it to -0.24 V at ff_hot. It
+* is held at VSS in those states. Clamped in ARM and GAP as well, it stepped up
+* to the blocking stack's bottom node at the phase start and kicked OI 0.27 V
+* over VDD through the DAC's output switch.
+xibc   IBUS BEN_N VSS VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Clock gate
 xgp1   CKB CLK VDD VDD     sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

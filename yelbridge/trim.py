@@ -192,7 +192,7 @@ def dac_path(clock):
             "xdac ibus test 0 vb_lo vb_hi cg sum oi ot",
             "+ bl5 bl4 bl3 bl2 bl1 bl0 bh5 bh4 bh3 bh2 bh1 bh0 yb_dac",
             "xboost vdd 0 vpb vreg sum cg ben ben_n yb_booster",
-            f"xcmp vdd 0 {clock} cen csel csel_n ibus vdo test vtrim drop yb_cmp"]
+            f"xcmp vdd 0 {clock} cen csel csel_n ibus vdo test vtrim drop ben_n yb_cmp"]
 
 
 def deck(title, header, netlist, body, control):

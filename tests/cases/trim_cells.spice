@@ -36,7 +36,7 @@ rben  BEN   VSS 1meg
 rbenn BEN_N VSS 1meg
 .ends yb_booster
 
-.subckt yb_cmp VDD VSS CLK CEN CSEL CSEL_N IBUS VDO TEST VTRIM DROP
+.subckt yb_cmp VDD VSS CLK CEN CSEL CSEL_N IBUS VDO TEST VTRIM DROP BEN_N
 bdrop DROP VSS v = v(VDD) * (v(CEN) > 0.9) * (v(CSEL) > 0.9) * (v(TEST) < v(VTRIM))
 rclk  CLK   VSS 1meg
 .ends yb_cmp
