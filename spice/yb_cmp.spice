@@ -5,13 +5,15 @@
 
 * Input mux and isolation
 * The long switches and 0.54 pF form a 0.1 us RC, so kickback charge returns to
-* IBUS spread out rather than as a spike in the load current.
+* IBUS spread out rather than as a spike in the load current. The capacitors
+* are MIM, because a MOS capacitor loses its capacitance near 0 V, where IBUS
+* sits at a phase start, and the kickback then took INP 80 mV below ground.
 xmip   IBUS CSEL_N INP VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xmtp   TEST CSEL   INP VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xmin   VDO  CSEL_N INN VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xmtn   VTRIM CSEL  INN VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xcip   VSS INP VSS VSS     sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xcin   VSS INN VSS VSS     sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xcip   INP VSS             sky130_fd_pr__cap_mim_m3_1 w=16.4 l=16.4
+xcin   INN VSS             sky130_fd_pr__cap_mim_m3_1 w=16.4 l=16.4
 
 * IBUS clamp
 * IBUS has no DC path while the DAC is unbiased, and the leakage of a select
@@ -56,10 +58,11 @@ xcon   ON  VSS             sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
 * while the tail turns on, and the long pull-down of the second inverter with
 * 32 fF lets them go over about a nanosecond. Released together with a fast
 * edge, their channel charge took PP and PN 0.23 V below ground. The loads on
-* CKB and CKD keep the Miller kick of each clock edge inside the rails at
+* CKB, CKI and CKD keep the Miller kick of each clock edge inside the rails at
 * ff_hot, where VDD leaves 90 mV to the 1.98 V limit.
 xkp1   CKI CKB VDD VDD     sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.42 ps=2.42
 xkn1   CKI CKB VSS VSS     sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xcki   CKI VSS             sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
 xkp2   CKD CKI VDD VDD     sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.42 ps=2.42
 xkn2   CKD CKI VSS VSS     sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xckd   CKD VSS             sky130_fd_pr__cap_mim_m3_1 w=4 l=4

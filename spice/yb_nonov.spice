@@ -24,6 +24,9 @@ xcgr     VGR    VSS    sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 * The input-gated nfet sits at the bottom of each NAND stack, so the middle
 * node is never left floating below ground when the delayed input falls.
 * (delay L=0.15 Wn=0.42 C=5f: 57 to 65 ps, small against the RC)
+* Each second stage carries 12 fF, because the NAND's fast input kicked that
+* small node past VDD through the gate of the NAND's lower nfet (1.97 V at
+* ff_hot).
 
 * G0 to GD0
 xd1pg0   g0d1   G0     VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -32,6 +35,7 @@ xrg0     g0d1   g0rc   VSS  sky130_fd_pr__res_high_po_0p35 l=134
 xcg0d    g0rc   VSS    sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 xd2pg0   g0d2   g0rc   VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.42 ps=2.42
 xd2ng0   g0d2   g0rc   VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xcg0d2   g0d2   VSS    sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
 xnapg0   g0nd   G0     VDD    VDD  sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnbpg0   g0nd   g0d2   VDD    VDD  sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnang0   g0nx   G0     VSS    VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -60,6 +64,7 @@ xrg1     g1d1   g1rc   VSS  sky130_fd_pr__res_high_po_0p35 l=134
 xcg1d    g1rc   VSS    sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 xd2pg1   g1d2   g1rc   VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.42 ps=2.42
 xd2ng1   g1d2   g1rc   VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xcg1d2   g1d2   VSS    sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
 xnapg1   g1nd   G1     VDD    VDD  sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnbpg1   g1nd   g1d2   VDD    VDD  sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnang1   g1nx   G1     VSS    VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -88,6 +93,7 @@ xrs0     s0d1   s0rc   VSS  sky130_fd_pr__res_high_po_0p35 l=134
 xcs0d    s0rc   VSS    sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 xd2ps0   s0d2   s0rc   VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.42 ps=2.42
 xd2ns0   s0d2   s0rc   VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xcs0d2   s0d2   VSS    sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
 xnaps0   s0nd   S0     VDD    VDD  sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnbps0   s0nd   s0d2   VDD    VDD  sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnans0   s0nx   S0     VSS    VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -102,6 +108,7 @@ xrs1     s1d1   s1rc   VSS  sky130_fd_pr__res_high_po_0p35 l=134
 xcs1d    s1rc   VSS    sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 xd2ps1   s1d2   s1rc   VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.42 ps=2.42
 xd2ns1   s1d2   s1rc   VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xcs1d2   s1d2   VSS    sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
 xnaps1   s1nd   S1     VDD    VDD  sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnbps1   s1nd   s1d2   VDD    VDD  sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnans1   s1nx   S1     VSS    VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -119,6 +126,7 @@ xra0     a0d1   a0rc   VSS  sky130_fd_pr__res_high_po_0p35 l=134
 xca0d    a0rc   VSS    sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 xd2pa0   a0d2   a0rc   VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.42 ps=2.42
 xd2na0   a0d2   a0rc   VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xca0d2   a0d2   VSS    sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
 xnapa0   a0nd   A0     VDD    VDD  sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnbpa0   a0nd   a0d2   VDD    VDD  sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnana0   a0nx   A0     VSS    VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -134,6 +142,7 @@ xra1     a1d1   a1rc   VSS  sky130_fd_pr__res_high_po_0p35 l=134
 xca1d    a1rc   VSS    sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 xd2pa1   a1d2   a1rc   VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.42 ps=2.42
 xd2na1   a1d2   a1rc   VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xca1d2   a1d2   VSS    sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
 xnapa1   a1nd   A1     VDD    VDD  sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnbpa1   a1nd   a1d2   VDD    VDD  sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnana1   a1nx   A1     VSS    VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
