@@ -970,7 +970,11 @@ against an electrode held at VSTIM + 0.5 V, reads 1.897 V.
 IBUS has no DC path outside the phases. At ff_hot the leakage of E0's select
 switch, whose bottom node sat at -0.30 V, drew it to -0.24 V, and the
 comparator's input switch held 2.13 V from IBUS to its gate for 11 us. The
-comparator now holds IBUS at VSS through a 1/0.5 nfet whenever it is idle.
+comparator now holds IBUS at VSS through a 1/0.5 nfet while BEN is low (RESET,
+REST and HOLD). A first clamp gated by the comparator's idle state held IBUS
+in ARM and GAP too, and IBUS then stepped from 0 V to the blocking stack's
+bottom node at the phase start, which kicked OI 0.27 V above VDD through the
+gate of the DAC's 40 um output switch (2.16 V at ff_hot).
 
 8.3 Stack without VDD
 ---------------------
@@ -1012,8 +1016,14 @@ ground.
 The reset devices of PP, PN, OP and ON dumped their channel charge into those
 nodes as they turned off, down to -0.23 V. They now take a delayed and slowed
 copy of CKB (CKD, two inverters with a 0.42/1 pull-down and 32 fF), and PP, PN,
-OP and ON each carry 25 fF. In a block run at ff, 70 C and 1.89 V the internal
-nodes stay within -0.055 and 1.929 V, and a decision takes 1.1 to 1.4 ns.
+OP and ON each carry 25 fF, and CKB and CKI carry 18 and 12 fF. In a block
+run at ff, 70 C and 1.89 V the internal nodes stay within -0.044 and 1.919 V,
+and a decision takes 1.1 to 1.4 ns.
+
+The input capacitors were nfet MOS capacitors, which lose their capacitance
+near 0 V. At the phase start IBUS sits near 0 V, and the first decisions'
+kickback took INP 80 mV below ground for about 20 ns (1.97 V against VDD at
+ff_hot). They are now MIM capacitors of the same 0.54 pF.
 
 8.6 Logic output edges at ff_hot
 --------------------------------
@@ -1024,7 +1034,9 @@ a 50 ps input edge overshot VDD by 0.12 V into 2 fF and by 0.03 V into 20 fF
 edge into such a load is 27 to 42 ps in the ff Liberty. The logic outputs had
 no wire estimate in yb_channel, so each inverter that drives an enable kicked
 its output past a rail. Each logic output now carries the 20 fF of an estimated
-route to its block.
+route to its block. Inside yb_nonov, the second stage of each on-delay cell
+was kicked to 1.97 V by the NAND's fast input through the gate of the NAND's
+lower nfet, and now carries 12 fF.
 
 8.7 Defined start
 -----------------

@@ -168,10 +168,13 @@ Every other code is decoded as REST. A pulse is REST, ARM for 2 us, the leading 
 for 10 us, the balancing phase for 20 us, HOLD of the last cathode for 3 us and REST.
 
 The stack dividers are restored whenever REST or RESET has held for 136 clocks (10 us) since the last
-other state or since RST_N. By estimate, that dwell lets the current-limited ground paths (0.9 mA at
-the slow corner) bring any load charged by one 20 us phase at 504 uA below about 2.5 V, where the
-restore still keeps the top stack device under 1.98 V. The stress testbench aborts a 504 uA pulse and
-selects RESET 2 us later to show it with 2.5 nF. At 70 C in the fast corner the floating gate nodes of
+other state or since RST_N. The ground gates are driven from a rail one lvt threshold under VDD, and
+the ground paths then discharge a load at 0.92 mA at ss_cold (1.3 mA at ff_hot). The stress testbench
+aborts a 504 uA pulse after 20 us and selects RESET 2 us later, and at ss_cold the anode electrode has
+fallen from 7.15 V to 0.29 V when the restore comes (stress run at ss_cold, extracted adapter), so the
+dwell of 136 clocks covers the slowest corner. A restore with the electrode still near 1.4 V, as a
+12 um ground device left it, put 2.47 V on the top stack device when a later pulse lifted that
+electrode to VSTIM. At 70 C in the fast corner the floating gate nodes of
 a blocking stack drift by up to 6.9 V/s through the reset switches' junctions, and the top device
 reaches 1.98 V after 0.22 s (yb_hva leakage run, schematic). A REST of at least 10 us must therefore
 come at least every 0.2 s, which a pulse train with such a REST between its pulses meets.
@@ -194,6 +197,10 @@ signed with a 2 ns input transition. That transition exceeds the 1.5 ns max_tran
 library, so the SoC should drive the logic pins with edges of 1.5 ns or less. The SoC must keep CLK running while a phase is selected. A
 stopped CLK holds the last state, including an active phase, and the anode then charges the load
 without limit.
+
+While VDD is absent, each anode's hold-off keeps its pfet off and pulls its electrode to VSS through
+about 15 uA, so the stack comes to rest with every terminal at 0 V, whatever charge the load holds
+when VDD is lost.
 
 ## 4. Files
 
