@@ -399,7 +399,8 @@ bias, and VSTIM the clamp and the anode hold-off.
 .. image:: supply_states.png
 
 The adapter's layout is shown below: the four stack devices, each in its own
-deep n-well, and the common-centroid MIM divider with its dummies.
+deep n-well, and the MIM divider, grouped in rows, with its dummies tied to
+VSS.
 
 .. image:: hva_layout.png
 
@@ -415,15 +416,14 @@ deep n-well, and the common-centroid MIM divider with its dummies.
   passes through the load, so I_load stands 1.2 to 2.2% high while the anode
   electrode rises (15.97 us at tt and 15.67 us at ff_hot). The charge stays
   within the charge-balance row.
-- stress_lv is not met. The largest figures come from nodes inside long
-  device stacks of yb_bias that carry no current while VPT settles after a
-  fast VDD ramp, where the kit's charge model (xpart=0) moves charge that no
-  circuit path can move. Beneath them, an earlier stress run showed the
-  adapter's ground device at 2.2 V from drain to gate while REST discharges an
-  aborted 504 uA pulse.
+- At ff_hot, where VDD is 1.89 V, the edges of the logic outputs and of the
+  comparator's clock bring some 1.8 V devices within about 20 mV of the
+  1.98 V limit of stress_lv.
 - The deep-n-well diodes of the stack devices (pw2dn and ps2dn) are not in the
   simulated netlist, because the kit's pw2dn card stops ngspice's operating
   point and Magic does not extract them.
+- The divider units are grouped in rows, not placed common-centroid, and each
+  stack device has one tap strip rather than a ring.
 - The cascode gate of the DAC is not held while the DAC is biased with its
   output open (ARM and GAP), so each phase start loses a charge that depends
   on the time spent there (about 42 pC at PH_A in pulse_hi at tt, model block run).

@@ -950,6 +950,14 @@ old legs gave 5.53 V. At tt the trim search found codes 16 and 16 (0.57% and
 0.30%), dnl read 0.36 and 0.33 LSB at worst over the 30 samples, and pulse_hi
 read 42.6 uA of overhead.
 
+The new legs slowed the low-range phase start. pulse_lo at tt settles in
+1.42 us, where the same channel with the old yb_bias settles in 0.87 us (two
+signoff sim runs of pulse_lo at tt, differing only in yb_bias). The current
+overshoots to 112 uA, falls 3% under its final value about 1.1 us into the
+phase and recovers over the next microsecond. settle_lo stays met at every
+corner (1.44 us at ss_cold and 1.32 us at ff_hot), and the cause of the slower
+recovery was not traced in this round.
+
 8.2 Ground gates and the aborted pulse
 --------------------------------------
 

@@ -135,7 +135,10 @@ make pulse
 make check
 ```
 
-`make check` is what CI runs (`.ci/run` installs the packages first, gdstk among them). `make
+`make check` is what CI runs. The Makefile first builds build/venv, a fresh virtual environment with
+every Python package that the project imports (pytest, numpy, gdstk and matplotlib), and every recipe
+and every command that signoff starts from one finds python3 there. `.ci/run` installs make and the
+Debian package of venv, and removes any old environment first. `make
 crossings` runs the block testbenches at the crossings of the ranges (benches/crossings.toml), `make
 leakage` the divider's leakage record and `make model-records` the model's DNL, INL and trim-yield
 records over 1,000 dies, all outside CI. The plots are made by `scripts/plot_datasheet.py` from the runs' data, with matplotlib
