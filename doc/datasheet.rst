@@ -279,7 +279,10 @@ four phase states only, so it is idle in ARM and GAP.
 The stack dividers are restored whenever REST or RESET has held for 136 clocks
 (10 us) since the last other state or since RST_N. That dwell lets the
 current-limited ground paths discharge a load charged by one 20 us phase at
-504 uA before the gates return to V_ON. At 70 C in the fast corner the floating
+504 uA before the gates return to V_ON (0.92 mA at ss_cold, and the anode
+electrode of an aborted 504 uA pulse at 0.29 V at the restore, stress run at
+ss_cold). READY rises one clock after the first restore since RST_N, and until
+then ARM, GAP, the phases and the HOLD states are decoded as REST. At 70 C in the fast corner the floating
 gate nodes of a blocking stack drift by up to 6.9 V/s, and the top device
 reaches 1.98 V after 0.22 s (make leakage, schematic adapter). A REST of at
 least 10 us must therefore come at least every 0.2 s.
@@ -411,10 +414,10 @@ VSS.
   then charges the load without limit.
 - The dividers float between restores and must be restored at least every
   0.2 s (section 4.3).
-- settle_hi is met at ss_cold only. In the passive handover the cathode's
-  node capacitance (about 2.3 pF) moves with the electrode, and its charge
-  passes through the load, so I_load stands 1.2 to 2.2% high while the anode
-  electrode rises (15.97 us at tt and 15.67 us at ff_hot). The charge stays
+- settle_hi is not met. In the passive handover the cathode's node
+  capacitance (about 2.3 pF) moves with the electrode, and its charge passes
+  through the load, so I_load stands about 2% high while the anode electrode
+  rises (16.63, 16.56 and 16.46 us at tt, ss_cold and ff_hot). The charge stays
   within the charge-balance row.
 - At ff_hot, where VDD is 1.89 V, the edges of the logic outputs and of the
   comparator's clock bring some 1.8 V devices within about 20 mV of the

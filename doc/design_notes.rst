@@ -587,6 +587,14 @@ block testbench with an ideal DAC had shown bands of 0.6 to 1.3% for the same
 changes, so the excess in the channel comes from the real DAC and the extracted
 adapter's node capacitance (the model measures 2.29 pF on the cathode).
 
+After the device-rating changes of section 8 the row reads 16.63, 16.56 and
+16.46 us at tt, ss_cold and ff_hot (.ci/run in a clean clone of commit
+3234533). It is now missed at ss_cold too, where it was met at 0.63 us. The
+ground gate now falls from VGR (1.11 V at ss_cold) rather than from VDD, so the
+slow release of yb_nonov reaches the ground device's threshold sooner. That is
+the likely cause, which no run of this round has checked. The regulated
+handover that the row needs is the next piece of work.
+
 5.3 stress_lv
 -------------
 
@@ -1056,3 +1064,15 @@ tt read 0.469% of charge mismatch in the sign-off of commit 853cf1d, with the
 electrodes floating at about 1.35 V from the fallback operating point, and
 0.249% with the defined start and the changes of this section (schematic run at
 tt, extracted adapter, before the trim legs of section 8.1).
+
+8.8 Sign-off
+------------
+
+``.ci/run`` in a clean clone of commit 3234533 with an empty HOME, its own
+virtual environment and a copy of the locked limits beside it took 20.4
+minutes on 8 cores and exited 0. signoff/hva.toml: SIGNOFF PASS.
+signoff/yelbridge.toml: SIGNOFF OPEN, the only failing row being settle_hi,
+which is listed. The channel's rows took 16.8 minutes and its three faults 1.5
+minutes, and the machine was busy for 120 minutes of CPU over the run. stress_lv
+reads 1.888, 1.797 and 1.965 V at tt, ss_cold and ff_hot, and stress_start_lv
+1.827, 1.749 and 1.919 V.

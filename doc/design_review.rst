@@ -364,9 +364,10 @@ below. None of them changes a locked limit.
        charge that depends on the time spent there (about 42 pC at PH_A, 0.85%
        of the phase charge, in the model's block run at tt).
      - charge balance and model accuracy
-     - None yet. The charge-balance rows are met with it, and the model
-       measures the phase-start charge in its own block run. Holding the
-       cascode gate at its working level in ARM and GAP would remove it.
+     - None yet (row R35 of section 5). The charge-balance rows are met with
+       it, and the model measures the phase-start charge in its own block
+       run. Holding the cascode gate at its working level in ARM and GAP would
+       remove it.
      - model (phase-start charge), charge_balance_hi
    * - F2
      - The 44 dummy MIM units of the drawn adapter have both plates joined
@@ -375,9 +376,8 @@ below. None of them changes a locked limit.
        fails on one of them (net_95_86_51_m3), and ngspice falls back to its
        transient operating point.
      - simulation trust, floating node in the IP
-     - None yet. The benches start in REST and RESET, and every figure is
-       taken after the dividers are restored. Tying the dummies to VSS in
-       layout/hva.py removes the net.
+     - Both plates of every dummy are tied to VSS in layout/hva.py (row R34
+       of section 5).
      - pulse_hi and pulse_lo logs (transient fallback note)
    * - F3
      - The low-range unit spread is 2.37% of a unit in 30 mismatch samples of
