@@ -20,12 +20,12 @@ clean:
 # in this environment first.
 VENV     := build/venv
 PYTHON   := $(VENV)/bin/python
-PACKAGES := pytest numpy gdstk matplotlib
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-$(VENV)/.done:
+$(VENV)/.done: requirements.txt
+	rm -rf $(VENV)
 	python3 -m venv $(VENV)
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check $(PACKAGES)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 	touch $@
 
 # ------------------------------------------------------------------------------

@@ -132,7 +132,8 @@ make check
 ```
 
 `make check` is what CI runs. The Makefile first builds build/venv, a fresh virtual environment with
-every Python package that the project imports (pytest, numpy, gdstk and matplotlib), and every recipe
+every Python package that the project imports (requirements.txt: pytest, numpy, gdstk and
+matplotlib), and every recipe
 and every command that signoff starts from one finds python3 there. `.ci/run` installs make and the
 Debian package of venv, and removes any old environment first. `make
 crossings` runs the block testbenches at the crossings of the ranges (benches/crossings.toml), `make
