@@ -958,13 +958,18 @@ old legs gave 5.53 V. At tt the trim search found codes 16 and 16 (0.57% and
 0.30%), dnl read 0.36 and 0.33 LSB at worst over the 30 samples, and pulse_hi
 read 42.6 uA of overhead.
 
-The new legs slowed the low-range phase start. pulse_lo at tt settles in
-1.42 us, where the same channel with the old yb_bias settles in 0.87 us (two
-signoff sim runs of pulse_lo at tt, differing only in yb_bias). The current
-overshoots to 112 uA, falls 3% under its final value about 1.1 us into the
-phase and recovers over the next microsecond. settle_lo stays met at every
-corner (1.44 us at ss_cold and 1.32 us at ff_hot), and the cause of the slower
-recovery was not traced in this round.
+The new legs slowed the low-range phase start. pulse_lo at tt settled in
+1.42 us, where the same channel with the old yb_bias settled in 0.87 us (two
+signoff sim runs of pulse_lo at tt, differing only in yb_bias), and the
+clean-clone sign-off of commit 3234533 read 1.42, 1.44 and 1.32 us. The current
+overshot to 112 uA, fell 3% under its final value about 1 us into the phase
+and recovered over the next microsecond. With the node voltages saved (pulse_lo
+cut at 16 us, tt), LB rose by 40 mV at the phase start against 10 mV before,
+because the transmission-gate select holds LB close to VB_LO where the pfet
+select had left 0.1 V across itself, and the base legs' gate capacitance
+carried the kick to VPT, which moved by -10 and then +6 mV. The base legs carry
+84% of full scale, so VPT set the dip. 2 pF from VPT to VDD and 1 pF from
+VPTRIM to VDD brought the same cut run to 0.91 us.
 
 8.2 Ground gates and the aborted pulse
 --------------------------------------

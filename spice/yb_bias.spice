@@ -18,6 +18,12 @@ xref      VBN    VBN    VSS    VSS  sky130_fd_pr__nfet_01v8 w=10 l=16 ad=2.9 as=
 * its own mismatch.
 xnpt      VPT    VBN    VSS    VSS  sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdpt      VPT    VPT    VDD    VDD  sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* The transmission-gate selects hold LB and HB close to VB_LO and VB_HI, so
+* the DAC's phase-start kick reaches the base legs' drains in full and, through
+* their gate capacitance, VPT. 2 pF to VDD holds VPT, where without it the
+* low-range current fell 3% under its final value 1 us into the phase and
+* settle_lo read 1.42 us at tt (0.91 us with it, pulse_lo cut at 16 us).
+xcpt      VPT    VDD         sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 
 * Booster reference
 * A diode of its own, so the booster tail's gate and drain swings at a phase
@@ -63,6 +69,7 @@ xinth0    TH0_N  TH0    VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1
 * on.
 xntrim    VPTRIM VBN    VSS    VSS  sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdtrim    VPTRIM VPTRIM VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=20 m=42 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xcptrim   VPTRIM VDD         sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 * ------------------------------------------------------------------------------
 * Low-range unit bias
