@@ -587,9 +587,9 @@ block testbench with an ideal DAC had shown bands of 0.6 to 1.3% for the same
 changes, so the excess in the channel comes from the real DAC and the extracted
 adapter's node capacitance (the model measures 2.29 pF on the cathode).
 
-After the device-rating changes of section 8 the row reads 16.63, 16.56 and
-16.46 us at tt, ss_cold and ff_hot (.ci/run in a clean clone of commit
-3234533). It is now missed at ss_cold too, where it was met at 0.63 us. The
+After the device-rating changes of section 8 the row reads 16.51, 16.53 and
+16.42 us at tt, ss_cold and ff_hot (.ci/run in a clean clone of commit
+6aa7ce5). It is now missed at ss_cold too, where it was met at 0.63 us. The
 ground gate now falls from VGR (1.11 V at ss_cold) rather than from VDD, so the
 slow release of yb_nonov reaches the ground device's threshold sooner. That is
 the likely cause, which no run of this round has checked. The regulated
@@ -969,7 +969,8 @@ because the transmission-gate select holds LB close to VB_LO where the pfet
 select had left 0.1 V across itself, and the base legs' gate capacitance
 carried the kick to VPT, which moved by -10 and then +6 mV. The base legs carry
 84% of full scale, so VPT set the dip. 2 pF from VPT to VDD and 1 pF from
-VPTRIM to VDD brought the same cut run to 0.91 us.
+VPTRIM to VDD brought the same cut run to 0.91 us, and the sign-off of commit
+6aa7ce5 reads 0.89, 0.92 and 0.84 us.
 
 8.2 Ground gates and the aborted pulse
 --------------------------------------
@@ -1073,11 +1074,13 @@ tt, extracted adapter, before the trim legs of section 8.1).
 8.8 Sign-off
 ------------
 
-``.ci/run`` in a clean clone of commit 3234533 with an empty HOME, its own
-virtual environment and a copy of the locked limits beside it took 20.4
+``.ci/run`` in a clean clone of commit 6aa7ce5 with an empty HOME, its own
+virtual environment and a copy of the locked limits beside it took 22.4
 minutes on 8 cores and exited 0. signoff/hva.toml: SIGNOFF PASS.
 signoff/yelbridge.toml: SIGNOFF OPEN, the only failing row being settle_hi,
-which is listed. The channel's rows took 16.8 minutes and its three faults 1.5
-minutes, and the machine was busy for 120 minutes of CPU over the run. stress_lv
+which is listed. The channel's rows took 18.8 minutes and its three faults 1.4
+minutes, and the machine was busy for 134 minutes of CPU over the run. stress_lv
 reads 1.888, 1.797 and 1.965 V at tt, ss_cold and ff_hot, and stress_start_lv
-1.827, 1.749 and 1.919 V.
+1.827, 1.749 and 1.919 V. An earlier clean-clone run of commit 3234533, before
+the bias decoupling of section 8.1, took 20.4 minutes and gave the same stress
+figures.
