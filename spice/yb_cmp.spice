@@ -45,6 +45,8 @@ xrop   OP  CKD VSS VSS     sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12
 xron   ON  CKD VSS VSS     sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xrpp   PP  CKD VSS VSS     sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xrpn   PN  CKD VSS VSS     sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* Reset charge
 * The reset devices dump their channel charge into PP, PN, OP and ON as they
 * turn off. 25 fF on each node keeps that step near 50 mV at ff_hot, where it
 * took PP 0.15 V below ground, and the latch still decides in about 1.3 ns.
