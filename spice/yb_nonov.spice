@@ -8,11 +8,14 @@
 * The ground gates swing to VGR, one lvt threshold under VDD with the body at
 * VSS (about 1.2 V at ss_cold to 1.45 V at ff_hot), not to VDD. A ground device
 * that sources current while its electrode is pulled below ground then holds
-* VGR plus that depth from gate to drain, under 1.98 V. The follower sources the
-* charge of a rising ground gate, and the decoupling capacitor takes the step.
-xfgr     VDD    VDD    VGR    VSS  sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* VGR plus that depth from gate to drain, under 1.98 V. The decoupling capacitor
+* takes the charge of a rising ground gate (2.5 pF), the wide follower restores
+* it, and the 32 um pull-ups keep the rise fast with only VGR of gate drive. With
+* 1.8 pF, a 20 um follower and 8 um pull-ups the ground gate took 264 ns to
+* reach VDD/2 at ss_cold.
+xfgr     VDD    VDD    VGR    VSS  sky130_fd_pr__nfet_01v8_lvt w=60 l=0.5 ad=17.4 as=17.4 pd=120.58 ps=120.58
 xsgr     VGR    VBN    VSS    VSS  sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcgr     VGR    VSS    sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcgr     VGR    VSS    sky130_fd_pr__cap_mim_m3_1 w=60 l=60
 
 * On-delay cells
 * Each enable rises only after an RC delay and falls at once through the NAND,
@@ -40,7 +43,7 @@ xnapg0   g0nd   G0     VDD    VDD  sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as
 xnbpg0   g0nd   g0d2   VDD    VDD  sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnang0   g0nx   G0     VSS    VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnbng0   g0nd   g0d2   g0nx   VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xopg0    GD0    g0nd   VGR    VDD  sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xopg0    GD0    g0nd   VGR    VDD  sky130_fd_pr__pfet_01v8 w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58
 xong0    GD0    g0pd   VSS    VSS  sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xiong0   g0on   g0nd   VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.42 ps=2.42
 xinng0   g0on   g0nd   VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -69,7 +72,7 @@ xnapg1   g1nd   G1     VDD    VDD  sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as
 xnbpg1   g1nd   g1d2   VDD    VDD  sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnang1   g1nx   G1     VSS    VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnbng1   g1nd   g1d2   g1nx   VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xopg1    GD1    g1nd   VGR    VDD  sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xopg1    GD1    g1nd   VGR    VDD  sky130_fd_pr__pfet_01v8 w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58
 xong1    GD1    g1pd   VSS    VSS  sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xiong1   g1on   g1nd   VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.42 ps=2.42
 xinng1   g1on   g1nd   VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
