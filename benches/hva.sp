@@ -16,7 +16,7 @@ xref   vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=10 l=16 ad=2.9 as=2.9 pd=20.58 ps=2
 * Ground-gate rail
 * GND_EN swings to the rail that yb_nonov makes for the ground gates, built here
 * from the same follower.
-xfgr   vdd vdd vgr 0 sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xfgr   vdd vdd vgr 0 sky130_fd_pr__nfet_01v8_lvt w=60 l=0.5 ad=17.4 as=17.4 pd=120.58 ps=120.58
 xsgr   vgr vbn 0 0   sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Enables

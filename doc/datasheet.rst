@@ -279,8 +279,8 @@ four phase states only, so it is idle in ARM and GAP.
 The stack dividers are restored whenever REST or RESET has held for 136 clocks
 (10 us) since the last other state or since RST_N. That dwell lets the
 current-limited ground paths discharge a load charged by one 20 us phase at
-504 uA before the gates return to V_ON (0.92 mA at ss_cold, and the anode
-electrode of an aborted 504 uA pulse at 0.29 V at the restore, stress run at
+504 uA before the gates return to V_ON (1.03 mA at ss_cold, and the anode
+electrode of an aborted 504 uA pulse at 0.09 V at the restore, stress run at
 ss_cold). READY rises one clock after the first restore since RST_N, and until
 then ARM, GAP, the phases and the HOLD states are decoded as REST. At 70 C in the fast corner the floating
 gate nodes of a blocking stack drift by up to 6.9 V/s, and the top device
@@ -417,7 +417,7 @@ VSS.
 - settle_hi is not met. In the passive handover the cathode's node
   capacitance (about 2.3 pF) moves with the electrode, and its charge passes
   through the load, so I_load stands about 2% high while the anode electrode
-  rises (16.51, 16.53 and 16.42 us at tt, ss_cold and ff_hot). The charge stays
+  rises (16.54, 16.51 and 16.52 us at tt, ss_cold and ff_hot). The charge stays
   within the charge-balance row.
 - At ff_hot, where VDD is 1.89 V, the edges of the logic outputs and of the
   comparator's clock bring some 1.8 V devices within about 20 mV of the

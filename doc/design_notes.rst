@@ -524,6 +524,25 @@ point is now 0.167, 0.138, 0.191 and 0.124 V, since V_DO was raised in the
 third round (section 5.2). hv_nonov and hv_nonov_fast ran, and their dead times
 were not read again.
 
+``make crossings`` was run again at commit 6aa7ce5, after the device-rating
+changes of section 8. Every run completed. In the order of the table above:
+dnl 0.075/0.070, 0.044/0.017, 0.036/0.014 and 0.075/0.070 LSB; phase margin
+86.0, 86.8, 86.7 and 86.0 deg; the trim search found codes 22/16, 12/17,
+11/16 and 22/16 with errors of 0.29/0.88, 0.21/0.79, 0.64/1.01 and 0.29/0.88%;
+the V_DO margin over the 1% point is 0.168, 0.138, 0.190 and 0.125 V; hva reads
+1.846, 1.716, 1.897 and 1.715 V; hv_holdoff holds RG at 0.08 to 0.09 V and the
+electrodes at 0.25 mV or less once VSTIM has settled, with 5.7 to 8.4 uA through
+each anode during the ramp; hv_handover's lowest E0 is -0.068, -0.057, -0.048
+and -0.118 V with a band of 1.1 to 1.8%. In hv_nonov every off-to-on delay into
+a select or an anode lies between 3.1 and 8.0 ns, but the ground enable, which
+now rises only to VGR, reached VDD/2 264, 25, 23.5 and 208 ns after the select or
+anode turned off. A decoupling capacitor of 7.2 pF on VGR, a 60 um follower and
+32 um pull-ups (commit f987085) brought that to 76 ns at ss_cold_vstim_high and
+9.4 ns at ff_hot_vdd_low (hv_nonov, rerun at those two crossings only), which
+still misses the 10 ns budget of the drivers at the slow crossings. The
+electrode then floats for that time at the end of a phase, and it is listed in
+``signoff/pending`` as nonov-ground-edge.
+
 5. Attempts at missed limits
 ============================
 
@@ -587,10 +606,10 @@ block testbench with an ideal DAC had shown bands of 0.6 to 1.3% for the same
 changes, so the excess in the channel comes from the real DAC and the extracted
 adapter's node capacitance (the model measures 2.29 pF on the cathode).
 
-After the device-rating changes of section 8 the row reads 16.51, 16.53 and
-16.42 us at tt, ss_cold and ff_hot (.ci/run in a clean clone of commit
-6aa7ce5). It is now missed at ss_cold too, where it was met at 0.63 us. The
-ground gate now falls from VGR (1.11 V at ss_cold) rather than from VDD, so the
+After the device-rating changes of section 8 the row reads 16.54, 16.51 and
+16.52 us at tt, ss_cold and ff_hot (.ci/run in a clean clone of commit
+f987085). It is now missed at ss_cold too, where it was met at 0.63 us. The
+ground gate now falls from VGR (1.14 V at ss_cold) rather than from VDD, so the
 slow release of yb_nonov reaches the ground device's threshold sooner. That is
 the likely cause, which no run of this round has checked. The regulated
 handover that the row needs is the next piece of work.
@@ -970,24 +989,32 @@ select had left 0.1 V across itself, and the base legs' gate capacitance
 carried the kick to VPT, which moved by -10 and then +6 mV. The base legs carry
 84% of full scale, so VPT set the dip. 2 pF from VPT to VDD and 1 pF from
 VPTRIM to VDD brought the same cut run to 0.91 us, and the sign-off of commit
-6aa7ce5 reads 0.89, 0.92 and 0.84 us.
+f987085 reads 0.89, 0.92 and 0.84 us.
 
 8.2 Ground gates and the aborted pulse
 --------------------------------------
 
 The ground gates now swing to VGR, made in yb_nonov by an lvt follower from VDD
-with its body at VSS and a 1 uA sink. VGR reads 1.11 V at ss_cold, 1.23 V at
-tt and 1.36 V at ff_hot. A ground device that sources current holds VGR plus
-the depth of its drain below ground, 1.36 + 0.30 V at ff_hot.
+with its body at VSS and a 1 uA sink, decoupled by 7.2 pF (section 4 has the
+rise of the ground enable). VGR reads 1.14 V at ss_cold, 1.27 V at tt and
+1.40 V at ff_hot (stress runs of the sign-off of commit f987085). A ground
+device that sources current holds VGR plus the depth of its drain below ground,
+1.40 + 0.31 V at ff_hot.
 
-The first try kept the ground device at 12 um. At ss_cold it then discharged
-the aborted pulse's load at 0.61 mA, the restore came 136 clocks later with E1
-still at 1.38 V, and the divider restored at that level put 2.47 V on E1's top
-stack device when the low-code pulse later lifted E1 to 7.14 V (stress, ss_cold,
-10.8 us above 1.98 V). At 18 um the discharge runs at 0.92 mA at ss_cold and E1
-is at 0.29 V at the restore, so the dwell of 136 clocks stands. At ff_hot the
-same device carries about 1.3 mA, and hva_stress_lv, which pulls the ground
-against an electrode held at VSTIM + 0.5 V, reads 1.897 V.
+The first try kept the ground device at 12 um and a 20 um follower. At ss_cold
+it then discharged the aborted pulse's load at 0.61 mA, the restore came 136
+clocks later with E1 still at 1.38 V, and the divider restored at that level put
+2.47 V on E1's top stack device when the low-code pulse later lifted E1 to
+7.14 V (stress, ss_cold, 10.8 us above 1.98 V). At 18 um the discharge ran at
+0.92 mA at ss_cold with E1 at 0.29 V at the restore, and with the 60 um follower
+of section 4 it runs at 1.03 mA at ss_cold and 1.5 to 1.6 mA at tt and ff_hot,
+with E1 at 0.09 V at the restore at ss_cold. The dwell of 136 clocks stands.
+The ground current is thus above the 1 mA of the plan at tt and ff_hot, and
+hva_stress_lv, which pulls the ground against an electrode held at VSTIM +
+0.5 V, reads 1.843, 1.905 and 1.897 V with the adapter testbench's rail built
+from the same 60 um follower (signoff run of signoff/hva.toml after commit
+f987085, which had left that testbench's follower at 20 um and read 1.906 V at
+ss_cold).
 
 IBUS has no DC path outside the phases. At ff_hot the leakage of E0's select
 switch, whose bottom node sat at -0.30 V, drew it to -0.24 V, and the
@@ -1074,13 +1101,14 @@ tt, extracted adapter, before the trim legs of section 8.1).
 8.8 Sign-off
 ------------
 
-``.ci/run`` in a clean clone of commit 6aa7ce5 with an empty HOME, its own
-virtual environment and a copy of the locked limits beside it took 22.4
+``.ci/run`` in a clean clone of commit f987085 with an empty HOME, its own
+virtual environment and a copy of the locked limits beside it took 17.9
 minutes on 8 cores and exited 0. signoff/hva.toml: SIGNOFF PASS.
 signoff/yelbridge.toml: SIGNOFF OPEN, the only failing row being settle_hi,
-which is listed. The channel's rows took 18.8 minutes and its three faults 1.4
-minutes, and the machine was busy for 134 minutes of CPU over the run. stress_lv
+which is listed. The channel's rows took 14.7 minutes and its three faults 1.1
+minutes, and the machine was busy for 107 minutes of CPU over the run. stress_lv
 reads 1.888, 1.797 and 1.965 V at tt, ss_cold and ff_hot, and stress_start_lv
-1.827, 1.749 and 1.919 V. An earlier clean-clone run of commit 3234533, before
-the bias decoupling of section 8.1, took 20.4 minutes and gave the same stress
-figures.
+1.827, 1.749 and 1.919 V. Two earlier clean-clone runs, of commit 3234533 (before
+the bias decoupling of section 8.1) and of commit 6aa7ce5 (before the faster
+ground-gate rail of section 4), took 20.4 and 22.4 minutes and gave the same
+stress figures.

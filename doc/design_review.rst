@@ -460,10 +460,12 @@ runs are in the README.
        input switch holds 2.15 V.
      - destroys devices
      - The ground gates swing to VGR, an lvt follower one threshold under
-       VDD (1.11 V at ss_cold, 1.23 V at tt, 1.36 V at ff_hot), and the ground
-       device is 18 um wide. The comparator holds IBUS at VSS whenever it is
-       idle. The restore dwell stays at 136 clocks, since the load of the
-       aborted pulse is below 0.3 V at the restore at ss_cold.
+       VDD (1.14 V at ss_cold, 1.27 V at tt, 1.40 V at ff_hot), and the ground
+       device is 18 um wide. The comparator holds IBUS at VSS while the DAC
+       is unbiased. The restore dwell stays at 136 clocks, since the load of the
+       aborted pulse is at 0.09 V at the restore at ss_cold.
+       The ground enable now rises more slowly (76 ns to VDD/2 at the slow
+       crossing), listed as nonov-ground-edge.
      - stress at every corner, hva, the aborted pulse of stress
    * - R32
      - With VDD absent the electrodes sat at 2.4 to 2.6 V where the operating
