@@ -95,7 +95,7 @@ agree with the transistors within 0.59, 0.44 and 0.55% at tt, ss_cold and ff_hot
 faults (two in circuits, one in the adapter's layout and one in the logic) are caught. The model's
 records over 1,000 dies (make model-records) are in the datasheet, from an earlier commit.
 
-The whole `.ci/run` took 17.9 minutes on 8 cores, of which the channel's sign-off took 15.7 minutes
+The whole `.ci/run` took 17.9 minutes on 8 cores, of which the channel's sign-off took 15.8 minutes
 (14.7 for its rows and 1.1 for its faults) and the adapter's half a minute. The machine's busy time
 over the run was 107 minutes of CPU, which fits 54 minutes on 2 cores. The wall time of each run,
 read from the file times of its folder, is listed in the following table.
