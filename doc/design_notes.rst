@@ -1112,3 +1112,9 @@ reads 1.888, 1.797 and 1.965 V at tt, ss_cold and ff_hot, and stress_start_lv
 the bias decoupling of section 8.1) and of commit 6aa7ce5 (before the faster
 ground-gate rail of section 4), took 20.4 and 22.4 minutes and gave the same
 stress figures.
+
+A last clean-clone run, of commit d70ee1c (documents, and the adapter
+testbench's rail built from the 60 um follower since f987085), exited 0 in 11.7
+minutes with 67 minutes of busy CPU. It printed every figure of the channel as
+the run of f987085 did, and hva_stress_lv 1.843, 1.905 and 1.897 V. The README's
+table and run times and the datasheet's table and pulse curves come from it.
