@@ -1083,7 +1083,9 @@ a 50 ps input edge overshot VDD by 0.12 V into 2 fF and by 0.03 V into 20 fF
 edge into such a load is 27 to 42 ps in the ff Liberty. The logic outputs had
 no wire estimate in yb_channel, so each inverter that drives an enable kicked
 its output past a rail. Each logic output now carries the 20 fF of an estimated
-route to its block. Inside yb_nonov, the second stage of each on-delay cell
+route to its block, and so does each enable that yb_nonov drives into another
+block (added in a commit of its own after the review of the change, with the
+run that covers it named in section 8.8). Inside yb_nonov, the second stage of each on-delay cell
 was kicked to 1.97 V by the NAND's fast input through the gate of the NAND's
 lower nfet, and now carries 12 fF.
 

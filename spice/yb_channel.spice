@@ -80,4 +80,19 @@ cwbh3  BH3      VSS 20f
 cwbh2  BH2      VSS 20f
 cwbh1  BH1      VSS 20f
 cwbh0  BH0      VSS 20f
+
+* Driver outputs
+* The enables that yb_nonov drives into the adapters, the anodes, the clamp,
+* the comparator and the booster carry the same estimate.
+cwsd0  SD0      VSS 20f
+cwsd1  SD1      VSS 20f
+cwad0  AD0      VSS 20f
+cwad0n AD0_N    VSS 20f
+cwad1  AD1      VSS 20f
+cwad1n AD1_N    VSS 20f
+cwgd0  GD0      VSS 20f
+cwgd1  GD1      VSS 20f
+cwrdvn RDIV_N   VSS 20f
+cwcsln CSEL_N   VSS 20f
+cwbenn BEN_N    VSS 20f
 .ends yb_channel
