@@ -646,6 +646,7 @@ would leave no inner node, but the continuous model set of the sign-off takes
 no pfet_01v8 longer than 20 um ("could not find a valid modelname", while the
 binned kit library accepts it), so the stacks stay. The row stayed open with
 the second attempt's figures until the legs were rebuilt (section 8.1).
+With the changes of section 8 the row is met at every corner (section 8.8).
 
 5.4 Load current before the pulse
 ---------------------------------
@@ -1115,8 +1116,15 @@ the bias decoupling of section 8.1) and of commit 6aa7ce5 (before the faster
 ground-gate rail of section 4), took 20.4 and 22.4 minutes and gave the same
 stress figures.
 
-A last clean-clone run, of commit d70ee1c (documents, and the adapter
+A clean-clone run of commit d70ee1c (documents, and the adapter
 testbench's rail built from the 60 um follower since f987085), exited 0 in 11.7
 minutes with 67 minutes of busy CPU. It printed every figure of the channel as
-the run of f987085 did, and hva_stress_lv 1.843, 1.905 and 1.897 V. The README's
-table and run times and the datasheet's table and pulse curves come from it.
+the run of f987085 did, and hva_stress_lv 1.843, 1.905 and 1.897 V.
+
+After the review of the change, each enable that yb_nonov drives into another
+block got the 20 fF wire estimate that the logic outputs carry (commit
+845fdf8). Its clean-clone run exited 0 in 12.4 minutes with 70 minutes of busy
+CPU. stress_lv reads 1.850, 1.766 and 1.952 V, stress_start_lv 1.847, 1.750 and
+1.927 V, charge_balance_hi 0.139, 0.163 and 0.230%, and settle_hi is unchanged
+at 16.54, 16.51 and 16.52 us. The README's table and run times and the
+datasheet's table and pulse curves come from this run.
