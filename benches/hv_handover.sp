@@ -30,19 +30,22 @@ rg0    gsrc  g0    100
 ra0    asrc  a0    100
 rf0    fsrc  f0    100
 rs1    ssrc  s1    100
+roi    ssrc  oi    100
 rg1    lsrc  g1    100
 rs0    lsrc  s0    100
 ra1    lsrc  a1    100
 rf1    lsrc  f1    100
 rcsel  lsrc  csel  100
 rben   lsrc  ben   100
-xnonov vdd 0 g0 g1 s0 s1 a0 a1 rdiv csel ben
-+ gd0 gd1 sd0 sd1 ad0 ad0_n ad1 ad1_n rdiv_n csel_n ben_n iref yb_nonov
+xnonov vdd 0 g0 g1 s0 s1 a0 a1 rdiv csel ben oi
++ gd0 gd1 sd0 sd1 ad0 ad0_n ad1 ad1_n bd0 bd1 rdiv_n csel_n ben_n iref yb_nonov
+* The gate of the DAC's 40 um output switch and its wire estimate
+coi    oi 0 80f
 
 * High-voltage side
 xclamp vstim vstim_lo vdd 0 iref rdiv_n rg yb_clamp
-xhva0  e0 ibus vdd 0 vstim rg gd0 sd0 ad0 iref yb_hva
-xhva1  e1 ibus vdd 0 vstim rg gd1 sd1 ad1 iref yb_hva
+xhva0  e0 ibus vdd 0 vstim rg gd0 sd0 bd0 iref yb_hva
+xhva1  e1 ibus vdd 0 vstim rg gd1 sd1 bd1 iref yb_hva
 xano0  e0 vstim vstim_lo 0 ad0 ad0_n f0 iref yb_anode
 xano1  e1 vstim vstim_lo 0 ad1 ad1_n f1 iref yb_anode
 cwibus ibus     0 200f

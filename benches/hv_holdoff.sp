@@ -33,15 +33,18 @@ ra0    lsrc  a0    100
 ra1    lsrc  a1    100
 rcsel  lsrc  csel  100
 rben   lsrc  ben   100
-xnonov vdd 0 g0 g1 s0 s1 a0 a1 rdiv csel ben
-+ gd0 gd1 sd0 sd1 ad0 ad0_n ad1 ad1_n rdiv_n csel_n ben_n iref yb_nonov
+roi    lsrc  oi    100
+xnonov vdd 0 g0 g1 s0 s1 a0 a1 rdiv csel ben oi
++ gd0 gd1 sd0 sd1 ad0 ad0_n ad1 ad1_n bd0 bd1 rdiv_n csel_n ben_n iref yb_nonov
+* The gate of the DAC's 40 um output switch and its wire estimate
+coi    oi 0 80f
 
 * Copy r
 vse0r  ea0r e0r 0
 vse1r  ea1r e1r 0
 xclampr vstimr lor vdd 0 iref rdiv_n rgr yb_clamp
-xhva0r e0r ibusr vdd 0 vstimr rgr gd0 sd0 ad0 iref yb_hva
-xhva1r e1r ibusr vdd 0 vstimr rgr gd1 sd1 ad1 iref yb_hva
+xhva0r e0r ibusr vdd 0 vstimr rgr gd0 sd0 bd0 iref yb_hva
+xhva1r e1r ibusr vdd 0 vstimr rgr gd1 sd1 bd1 iref yb_hva
 xano0r ea0r vstimr lor 0 ad0 ad0_n 0 iref yb_anode
 xano1r ea1r vstimr lor 0 ad1 ad1_n 0 iref yb_anode
 cpad0r e0r   0 1p
@@ -59,8 +62,8 @@ cloadr nloadr e0r 2.5n
 vse0s  ea0s e0s 0
 vse1s  ea1s e1s 0
 xclamps vstims los vdd 0 iref rdiv_n rgs yb_clamp
-xhva0s e0s ibuss vdd 0 vstims rgs gd0 sd0 ad0 iref yb_hva
-xhva1s e1s ibuss vdd 0 vstims rgs gd1 sd1 ad1 iref yb_hva
+xhva0s e0s ibuss vdd 0 vstims rgs gd0 sd0 bd0 iref yb_hva
+xhva1s e1s ibuss vdd 0 vstims rgs gd1 sd1 bd1 iref yb_hva
 xano0s ea0s vstims los 0 ad0 ad0_n 0 iref yb_anode
 xano1s ea1s vstims los 0 ad1 ad1_n 0 iref yb_anode
 cpad0s e0s   0 1p

@@ -23,6 +23,7 @@ vs0    s0src 0 pwl(0 0 {t1} 0 {t1+2n} {vdd} {t2} {vdd} {t2+2n} 0)
 va1    a1src 0 pwl(0 0 {t1} 0 {t1+2n} {vdd} {t2} {vdd} {t2+2n} 0)
 va0    a0src 0 pwl(0 0 {t4} 0 {t4+2n} {vdd} {t5} {vdd} {t5+2n} 0)
 vs1    s1src 0 pwl(0 0 {t4} 0 {t4+2n} {vdd} {t5} {vdd} {t5+2n} 0)
+voi    oisrc 0 pwl(0 0 {t1} 0 {t1+2n} {vdd} {t2} {vdd} {t2+2n} 0 {t4} 0 {t4+2n} {vdd} {t5} {vdd} {t5+2n} 0)
 vlow   lsrc  0 0
 rg0    g0src g0   100
 rg1    g1src g1   100
@@ -33,13 +34,19 @@ ra1    a1src a1   100
 rrdiv  lsrc  rdiv 100
 rcsel  lsrc  csel 100
 rben   lsrc  ben  100
-xnonov vdd 0 g0 g1 s0 s1 a0 a1 rdiv csel ben
-+ gd0 gd1 sd0 sd1 ad0 ad0_n ad1 ad1_n rdiv_n csel_n ben_n iref yb_nonov
+* OI comes from a kit buffer, as from the logic's inverter, because yb_nonov
+* holds it low against its driver until a select is on.
+roi    oisrc oib  100
+xboi   oib 0 0 vdd vdd oi sky130_fd_sc_hd__buf_1
+xnonov vdd 0 g0 g1 s0 s1 a0 a1 rdiv csel ben oi
++ gd0 gd1 sd0 sd1 ad0 ad0_n ad1 ad1_n bd0 bd1 rdiv_n csel_n ben_n iref yb_nonov
+* The gate of the DAC's 40 um output switch and its wire estimate
+coi    oi 0 80f
 
 * Loads
 xclamp vstim vstim_lo vdd 0 iref rdiv_n rg yb_clamp
-xhva0  e0 ibus vdd 0 vstim rg gd0 sd0 ad0 iref yb_hva
-xhva1  e1 ibus vdd 0 vstim rg gd1 sd1 ad1 iref yb_hva
+xhva0  e0 ibus vdd 0 vstim rg gd0 sd0 bd0 iref yb_hva
+xhva1  e1 ibus vdd 0 vstim rg gd1 sd1 bd1 iref yb_hva
 xano0  e0 vstim vstim_lo 0 ad0 ad0_n 0 iref yb_anode
 xano1  e1 vstim vstim_lo 0 ad1 ad1_n 0 iref yb_anode
 cwibus ibus     0 200f
@@ -57,7 +64,7 @@ idac   ibus 0 100u
 * Each dead time runs from the 50% point of the enable turning off to the 50%
 * point of the one turning on.
 .param half={vdd/2}
-.save v(gd0) v(gd1) v(sd0) v(sd1) v(ad0) v(ad1)
+.save v(gd0) v(gd1) v(sd0) v(sd1) v(ad0) v(ad1) v(oi)
 .meas tran g0off1 when v(gd0)={half} fall=1
 .meas tran s0on   when v(sd0)={half} rise=1
 .meas tran g1off1 when v(gd1)={half} fall=1
@@ -82,6 +89,17 @@ idac   ibus 0 100u
 .meas tran dgs1 param='1e9*(s1on-g1off2)'
 .meas tran dag0 param='1e9*(g0on2-a0off)'
 .meas tran dsg1 param='1e9*(g1on2-s1off)'
+* The DAC's output switch follows the select on, and leaves with it
+.meas tran oion1  when v(oi)={half} rise=1
+.meas tran oion2  when v(oi)={half} rise=2
+.meas tran oioff1 when v(oi)={half} fall=1
+.meas tran oioff2 when v(oi)={half} fall=2
+.meas tran oi_lag0 param='1e9*(oion1-s0on)'
+.meas tran oi_lag1 param='1e9*(oion2-s1on)'
+.meas tran oi_lead0 param='1e9*(s0off-oioff1)'
+.meas tran oi_lead1 param='1e9*(s1off-oioff2)'
+.meas tran oi_lag_min_ns param='min(oi_lag0, oi_lag1)'
+.meas tran oi_lag_max_ns param='max(oi_lag0, oi_lag1)'
 .meas tran dead_min_ns param='min(min(min(dgs0, dga1), min(dsg0, dag1)), min(min(dga0, dgs1), min(dag0, dsg1)))'
 .meas tran dead_max_ns param='max(max(max(dgs0, dga1), max(dsg0, dag1)), max(max(dga0, dgs1), max(dag0, dsg1)))'
 

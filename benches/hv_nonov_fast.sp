@@ -23,6 +23,7 @@ vs0    s0src 0 pwl(0 0 {t1} 0 {t1+2n} {vdd} {t2} {vdd} {t2+2n} 0)
 va1    a1src 0 pwl(0 0 {t1} 0 {t1+2n} {vdd} {t2} {vdd} {t2+2n} 0)
 va0    a0src 0 pwl(0 0 {t4} 0 {t4+2n} {vdd} {t5} {vdd} {t5+2n} 0)
 vs1    s1src 0 pwl(0 0 {t4} 0 {t4+2n} {vdd} {t5} {vdd} {t5+2n} 0)
+voi    oisrc 0 pwl(0 0 {t1} 0 {t1+2n} {vdd} {t2} {vdd} {t2+2n} 0 {t4} 0 {t4+2n} {vdd} {t5} {vdd} {t5+2n} 0)
 vlow   lsrc  0 0
 rg0    g0src g0b   100
 rg1    g1src g1b   100
@@ -33,6 +34,7 @@ ra1    a1src a1b   100
 rrdiv  lsrc  rdivb 100
 rcsel  lsrc  cselb 100
 rben   lsrc  benb  100
+roi    oisrc oib   100
 xbg0    g0b 0 0 vdd vdd g0 sky130_fd_sc_hd__buf_1
 xbg1    g1b 0 0 vdd vdd g1 sky130_fd_sc_hd__buf_1
 xbs0    s0b 0 0 vdd vdd s0 sky130_fd_sc_hd__buf_1
@@ -42,13 +44,16 @@ xba1    a1b 0 0 vdd vdd a1 sky130_fd_sc_hd__buf_1
 xbrdiv  rdivb 0 0 vdd vdd rdiv sky130_fd_sc_hd__buf_1
 xbcsel  cselb 0 0 vdd vdd csel sky130_fd_sc_hd__buf_1
 xbben   benb 0 0 vdd vdd ben sky130_fd_sc_hd__buf_1
-xnonov vdd 0 g0 g1 s0 s1 a0 a1 rdiv csel ben
-+ gd0 gd1 sd0 sd1 ad0 ad0_n ad1 ad1_n rdiv_n csel_n ben_n iref yb_nonov
+xboi    oib 0 0 vdd vdd oi sky130_fd_sc_hd__buf_1
+xnonov vdd 0 g0 g1 s0 s1 a0 a1 rdiv csel ben oi
++ gd0 gd1 sd0 sd1 ad0 ad0_n ad1 ad1_n bd0 bd1 rdiv_n csel_n ben_n iref yb_nonov
+* The gate of the DAC's 40 um output switch and its wire estimate
+coi    oi 0 80f
 
 * Loads
 xclamp vstim vstim_lo vdd 0 iref rdiv_n rg yb_clamp
-xhva0  e0 ibus vdd 0 vstim rg gd0 sd0 ad0 iref yb_hva
-xhva1  e1 ibus vdd 0 vstim rg gd1 sd1 ad1 iref yb_hva
+xhva0  e0 ibus vdd 0 vstim rg gd0 sd0 bd0 iref yb_hva
+xhva1  e1 ibus vdd 0 vstim rg gd1 sd1 bd1 iref yb_hva
 xano0  e0 vstim vstim_lo 0 ad0 ad0_n 0 iref yb_anode
 xano1  e1 vstim vstim_lo 0 ad1 ad1_n 0 iref yb_anode
 cwibus ibus     0 200f

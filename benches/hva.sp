@@ -14,8 +14,8 @@ iiref  vdd   vbn 5u
 xref   vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=10 l=16 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * Ground-gate rail
-* GND_EN swings to the rail that yb_nonov makes for the ground gates, built here
-* from the same follower.
+* GND_EN and BLD_EN swing to the rail that yb_nonov makes for the ground and
+* bleed gates, built here from the same follower.
 xfgr   vdd vdd vgr 0 sky130_fd_pr__nfet_01v8_lvt w=60 l=0.5 ad=17.4 as=17.4 pd=120.58 ps=120.58
 xsgr   vgr vbn 0 0   sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
@@ -25,12 +25,14 @@ xsgr   vgr vbn 0 0   sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps
 * pulse runs from 8 to 13.45 us as the far side falls to 1.5 V. E is grounded
 * again, blocks a second rise from 14.5 us, and from 17 us the ground device
 * pulls against a far side still at VSTIM + 0.5 V. RG rises to about VSTIM less
-* two diodes, as yb_clamp drives it, and GND_EN to the ground-gate rail.
+* two diodes, as yb_clamp drives it, and GND_EN and BLD_EN to the ground-gate
+* rail.
 vrg    rgs  0 pwl(0 0 2.5u 0 2.502u {vstim-1.4} 4.5u {vstim-1.4} 4.502u 0)
 vgnd   gctl 0 pwl(0 0 2.2u 0 2.202u 1 5u 1 5.002u 0 13.5u 0 13.502u 1 14.5u 1 14.502u 0 17u 0 17.002u 1)
 bgnd   gnds 0 v=v(vgr)*v(gctl)
 vsel   sels 0 pwl(0 0 8u 0 8.002u {vdd} 13.45u {vdd} 13.452u 0)
-vbld   blds 0 pwl(0 0 5u 0 5.002u {vdd} 7.99u {vdd} 7.992u 0 14.5u 0 14.502u {vdd} 16.99u {vdd} 16.992u 0)
+vbld   bctl 0 pwl(0 0 5u 0 5.002u 1 7.99u 1 7.992u 0 14.5u 0 14.502u 1 16.99u 1 16.992u 0)
+bbld   blds 0 v=v(vgr)*v(bctl)
 rrg    rgs  rg     100
 rgnd   gnds gnd_en 100
 rsel   sels sel_en 100

@@ -16,8 +16,9 @@ xctrl  VDD VSS CLKB RST_N STATE3 STATE2 STATE1 STATE0 RANGE CODE5 CODE4 CODE3 CO
 + G0 G1 S0 S1 A0 A1 F0 F1 RDIV ENL ENH BEN OI OT BL5 BL4 BL3 BL2 BL1 BL0 BH5 BH4 BH3 BH2 BH1 BH0
 + CEN CSEL DROPOUT READY yb_ctrl
 
-xnonov VDD VSS G0 G1 S0 S1 A0 A1 RDIV CSEL BEN
-+ GD0 GD1 SD0 SD1 AD0 AD0_N AD1 AD1_N RDIV_N CSEL_N BEN_N VBN yb_nonov
+* yb_nonov also holds the logic's OI low until a select is on.
+xnonov VDD VSS G0 G1 S0 S1 A0 A1 RDIV CSEL BEN OI
++ GD0 GD1 SD0 SD1 AD0 AD0_N AD1 AD1_N BD0 BD1 RDIV_N CSEL_N BEN_N VBN yb_nonov
 
 * Bias and DAC
 xbias  VDD VSS IREF VPT VPB VB_LO VB_HI VREG VDO ENL ENH
@@ -30,9 +31,10 @@ xcmp   VDD VSS CLKB CEN CSEL CSEL_N IBUS VDO TEST VTRIM DROP BEN_N yb_cmp
 * High-voltage side
 xclamp VSTIM VSTIM_LO VDD VSS VBN RDIV_N RG yb_clamp
 * The bleed of a stack runs while its own anode is on, the only time its
-* electrode rises while the stack blocks.
-xhva0  E0 IBUS VDD VSS VSTIM RG GD0 SD0 AD0 VBN yb_hva
-xhva1  E1 IBUS VDD VSS VSTIM RG GD1 SD1 AD1 VBN yb_hva
+* electrode rises while the stack blocks. Its enable swings to the ground-gate
+* rail.
+xhva0  E0 IBUS VDD VSS VSTIM RG GD0 SD0 BD0 VBN yb_hva
+xhva1  E1 IBUS VDD VSS VSTIM RG GD1 SD1 BD1 VBN yb_hva
 xano0  E0 VSTIM VSTIM_LO VSS AD0 AD0_N F0 VBN yb_anode
 xano1  E1 VSTIM VSTIM_LO VSS AD1 AD1_N F1 VBN yb_anode
 
@@ -90,6 +92,8 @@ cwad0  AD0      VSS 20f
 cwad0n AD0_N    VSS 20f
 cwad1  AD1      VSS 20f
 cwad1n AD1_N    VSS 20f
+cwbd0  BD0      VSS 20f
+cwbd1  BD1      VSS 20f
 cwgd0  GD0      VSS 20f
 cwgd1  GD1      VSS 20f
 cwrdvn RDIV_N   VSS 20f

@@ -1,8 +1,8 @@
 * ------------------------------------------------------------------------------
 * yb_nonov.spice  break-before-make drivers for the switch enables
 * ------------------------------------------------------------------------------
-.subckt yb_nonov VDD VSS G0 G1 S0 S1 A0 A1 RDIV CSEL BEN
-+ GD0 GD1 SD0 SD1 AD0 AD0_N AD1 AD1_N RDIV_N CSEL_N BEN_N VBN
+.subckt yb_nonov VDD VSS G0 G1 S0 S1 A0 A1 RDIV CSEL BEN OI
++ GD0 GD1 SD0 SD1 AD0 AD0_N AD1 AD1_N BD0 BD1 RDIV_N CSEL_N BEN_N VBN
 
 * Ground-gate rail
 * The ground gates swing to VGR, one lvt threshold under VDD with the body at
@@ -119,6 +119,45 @@ xnbns1   s1nd   s1d2   s1nx   VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as
 xops1    SD1    s1nd   VDD    VDD  sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xons1    SD1    s1nd   VSS    VSS  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
+* OI hold-off
+* The DAC's output switch closes only after a select is on. IBUS floats outside
+* the phases, and a DAC sinking from it before the select closed took it to
+* 0 V, so the select then stepped it up to the blocking stack's bottom node
+* within 0.2 ns, which kicked OI past 1.98 V through the switch's channel and
+* pulled that node down faster than the stack above it followed. A 4 um nfet
+* now holds OI near VSS against the logic's inverter (a 1 um hvt pfet) until
+* SD0 or SD1 is past VDD/2 and a 61 kohm, 40 fF on-delay has passed (about
+* 3 ns), and again as soon as both selects are off. The logic alone still
+* drives OI's fall at a phase end. Through a NAND and a driver, or a
+* transmission gate, that fall came 0.1 to 0.2 ns later, the DAC's summing node
+* took more charge from IBUS after its bits had turned off, and the cascode
+* gate came to rest in GAP at 0.18 or 0.32 V instead of 0.52 V, which slowed
+* the next phase start and moved the charge balance of pulse_hi from 0.14 to
+* 0.51 or 0.39% at tt.
+xsnp0    oism   SD0    VDD    VDD  sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsnp1    oisn   SD1    oism   VDD  sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsnn0    oisn   SD0    VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xsnn1    oisn   SD1    VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xsip     oisel  oisn   VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.42 ps=2.42
+xsin     oisel  oisn   VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* The select sense is the input of an on-delay cell like those above, and
+* carries 25 fF against the kick of the NAND's lower nfet.
+xcoisel  oisel  VSS    sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
+xd1poi   oid1   oisel  VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xd1noi   oid1   oisel  VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xroi     oid1   oirc   VSS  sky130_fd_pr__res_high_po_0p35 l=67
+xcoid    oirc   VSS    sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xd2poi   oid2   oirc   VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.42 ps=2.42
+xd2noi   oid2   oirc   VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xcoid2   oid2   VSS    sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
+xnapoi   oind   oisel  VDD    VDD  sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnbpoi   oind   oid2   VDD    VDD  sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnanoi   oinx   oisel  VSS    VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnbnoi   oind   oid2   oinx   VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 4 um against the inverter's 1 um hvt pfet leaves OI under 0.1 V while both
+* drive (about 0.2 mA for the 3 to 6 ns of a phase start).
+xcloi    OI     oind   VSS    VSS  sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
 * A0 to AD0
 * The anode enables rise through about 105 kohm, so the turn-on edge takes
 * about 2 ns. A faster edge couples enough charge onto the electrode to move
@@ -153,6 +192,17 @@ xnbna1   a1nd   a1d2   a1nx   VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as
 xopa1    a1o    a1nd   VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xrad1    a1o    AD1    VSS  sky130_fd_pr__res_high_po_0p35 l=100
 xona1    AD1    a1nd   VSS    VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* Bleed enables
+* A bleed switch turns on with its own anode. In a passive handover that is
+* while the ground device still sources the load current, with BOT below VSS
+* (-0.08 V at 504 uA at ff_hot), and a switch gate at VDD then held 1.99 V to
+* its drain (stress_passive at ff_hot). BD swings to VGR, as the ground gates
+* do, and still leaves 0.6 V of overdrive to the 1 uA bleed at ss_cold.
+xbdp0    BD0    AD0_N  VGR    VDD  sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbdn0    BD0    AD0_N  VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xbdp1    BD1    AD1_N  VGR    VDD  sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbdn1    BD1    AD1_N  VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * Complements
 xipad0_n AD0_N  AD0    VDD    VDD  sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
