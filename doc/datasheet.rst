@@ -268,6 +268,11 @@ returns the charge through the grounded anode. When the DAC nears dropout
 current-limited ground path still holds the electrode, and 10 clocks later the
 ground path lets go and the electrode rises at about 1 to 2 V/us.
 
+At a phase start the DAC's output switch closes only once the cathode's select
+switch is on, 3 to 6 ns after it (hv_nonov at the crossings ff_hot_vdd_low and
+ss_cold_vstim_high, schematic), so IBUS, which floats outside the phases,
+meets the blocking stack's bottom node before the DAC sinks from it.
+
 DROPOUT is cleared on entering a phase and ignored for its first 1.5 us (active)
 or 0.5 us (passive). The comparator decides on the rising edge of CLK and the
 logic takes the decision on the falling edge. The comparator is clocked in the
@@ -316,12 +321,13 @@ phase is selected.
 5. Characteristics
 ==================
 
-The table below holds every row of the specification and of the adapter's own
-configuration, each as the worst value at each corner of the whole sign-off
+The table below holds every row of the specification and the rows of the
+project's own cases (stress_start, stress_passive and the adapter's
+hva_stress_lv), each as the worst value at each corner of the whole sign-off
 run named in its first line. The whole-channel testbenches (pulse_hi, pulse_lo,
-compliance, stress and the transistor pulse of the model) simulate the
-extracted adapter and every other block as its schematic, with the logic
-co-simulated from its RTL behind kit cells. The block testbenches (trim, dnl,
+compliance, stress, stress_start, stress_passive and the transistor pulse of
+the model) simulate the extracted adapter and every other block as its
+schematic, with the logic co-simulated from its RTL behind kit cells. The block testbenches (trim, dnl,
 booster) simulate schematics, the logic rows come from Icarus and the OpenROAD
 flow, hva_stress_lv comes from the extracted adapter alone, and
 model_agreement compares the model with the transistors. A row marked open
@@ -419,9 +425,9 @@ VSS.
   through the load, so I_load stands about 2% high while the anode electrode
   rises (16.54, 16.51 and 16.52 us at tt, ss_cold and ff_hot). The charge stays
   within the charge-balance row.
-- At ff_hot, where VDD is 1.89 V, the edges of the logic outputs and of the
-  comparator's clock bring some 1.8 V devices within about 20 mV of the
-  1.98 V limit of stress_lv.
+- At ff_hot, where VDD is 1.89 V, the edges of the logic outputs, of the
+  comparator's clock and of the DAC switch's hold-off bring some 1.8 V devices
+  within about 25 mV of the 1.98 V limit of stress_lv and stress_passive.
 - The deep-n-well diodes of the stack devices (pw2dn and ps2dn) are not in the
   simulated netlist, because the kit's pw2dn card stops ngspice's operating
   point and Magic does not extract them.

@@ -1126,5 +1126,95 @@ block got the 20 fF wire estimate that the logic outputs carry (commit
 845fdf8). Its clean-clone run exited 0 in 12.4 minutes with 70 minutes of busy
 CPU. stress_lv reads 1.850, 1.766 and 1.952 V, stress_start_lv 1.847, 1.750 and
 1.927 V, charge_balance_hi 0.139, 0.163 and 0.230%, and settle_hi is unchanged
-at 16.54, 16.51 and 16.52 us. The README's table and run times and the
-datasheet's table and pulse curves come from this run.
+at 16.54, 16.51 and 16.52 us.
+
+9. Phase start after GAP at full scale
+======================================
+
+The runs of this section are ``signoff sim`` of one testbench at one corner
+(extracted adapter, every other block as its schematic, logic co-simulated),
+and block runs of hv_nonov at two crossings of benches/crossings.toml
+(schematic).
+
+9.1 DAC output switch before the select
+---------------------------------------
+
+stress_passive, a testbench of the project's own configuration, scans every
+device through a 504 uA PH_A of 20 us into 2.5 nF from READY, a GAP of 10 us
+and 25 us of PH_B_PASSIVE at VSTIM 7 V. On the tree of commit 4689660 it read
+2.094 V at tt and 2.248 V at ff_hot from the gate of the DAC's 40 um output
+switch to its body at the start of PH_B_PASSIVE (1.937 V at ss_cold). In GAP
+IBUS floats at its level at the end of PH_A (0.71 V at tt) and the blocking
+stack's bottom node sits at 1.27 V. OI rose at the clock edge, the DAC took
+IBUS to 1 mV within 5 ns, and the select, whose enable passes an on-delay of
+yb_nonov, closed 8 ns after OI and lifted IBUS to 0.75 V within 0.2 ns. The
+channel of the output switch, then on, carried that step onto OI, which the
+logic's kit inverter could not hold, and E1's bottom node fell from 1.27 to
+0.78 V in 5 ns. The stress testbench runs its passive phase at code 10, where
+IBUS stays above 0.61 V until the select closes.
+
+yb_nonov now holds OI near VSS with a 4 um nfet against the logic's inverter
+until SD0 or SD1 is past VDD/2 and an on-delay of about 3 ns has passed, and
+again as soon as both selects are off. OI rises 3.2 ns (ff_hot_vdd_low) to
+6.2 ns (ss_cold_vstim_high) after the select (hv_nonov). IBUS now meets the
+bottom node from its floating level with the switch off: at ff_hot it steps
+from 0.90 to 1.21 V with OI at 0.03 V, OI then rises to 1.890 V and no higher,
+and CSEL_N peaks at 1.916 V (stress_passive at ff_hot).
+
+Three versions were run, with pulse_hi at tt as the check of the charge
+balance (0.139% on the tree of commit 4689660, as in the sign-off of commit
+845fdf8, whose circuits it holds):
+
+1. OI through an on-delay cell of yb_nonov, a NAND of OI, the select sense and
+   its delayed copy with a driver, cleared the phase start, but the DAC's
+   switch then opened 0.14 ns later at a phase end. The DAC's summing node
+   took more charge from IBUS after its bits had turned off, the cascode gate
+   came to rest in GAP at 0.18 V instead of 0.52 V, and the next phase start
+   lost 18 pC: charge_balance_hi 0.509%. The select sense, kicked through the
+   NAND gates by OI's logic edge, reached 2.00 V at ff_hot.
+2. A transmission gate from OI to the switch, shut with the switch's gate
+   pulled down until a select was on, left the cascode gate at 0.32 V:
+   0.394%.
+3. The hold-off above, where the logic's inverter alone drives OI's fall:
+   0.156%, and settle_us 16.537 us against 16.538 us.
+
+The cascode gate has no defined level while the DAC is biased with its output
+open (pending row cascode-hold), which is why a fall 0.1 ns later moved it by
+0.2 to 0.3 V. The select sense is the input of an on-delay cell like the
+others of yb_nonov and carries 25 fF. With it at the bottom of the NAND stacks
+of version 1 instead, a middle node floated 0.11 V below ground for 180 ns
+after the selects fell (stress_passive at ff_hot).
+
+9.2 Bleed switch in a full-scale handover
+-----------------------------------------
+
+stress_passive at ff_hot also read 1.991 V from gate to drain on the bleed
+switch of E0's adapter when E0's anode turned on in the handover of
+PH_B_PASSIVE, 18 ns above 1.98 V, on the tree of commit 4689660 and again
+after section 9.1. The ground device then sources the 504 uA of the passive
+phase with the bottom node at -0.081 V, and the bleed gate followed AD0 to
+1.907 V. The bleed enables BD0 and BD1 now swing to the ground-gate rail VGR,
+as the ground gates do: 1.496 V from gate to drain (stress_passive at ff_hot).
+The adapter testbench drives BLD_EN to the same rail, and hva_stress_lv reads
+1.844, 1.905 and 1.891 V (``signoff run signoff/hva.toml`` on the working
+tree). With this change alone pulse_hi at tt read 0.162%.
+
+9.3 Sign-off
+------------
+
+``.ci/run`` in a clean clone of commit 015084c with an empty HOME, its own
+virtual environment and a copy of the locked limits beside it exited 0 in 34.1
+minutes on 8 cores, over the 30-minute aim (pending row ci-time), with 221
+minutes of busy CPU. signoff/hva.toml: SIGNOFF PASS, hva_stress_lv 1.844, 1.905
+and 1.891 V. signoff/yelbridge.toml: SIGNOFF OPEN, the only failing row being
+settle_hi (16.54, 16.51 and 16.52 us), which is listed. stress_passive_lv reads
+1.857, 1.856 and 1.956 V at tt, ss_cold and ff_hot, stress_lv 1.855, 1.776 and
+1.955 V, stress_start_lv 1.847, 1.750 and 1.927 V, charge_balance_hi 0.156,
+0.133 and 0.241%, charge_balance_lo 0.165, 0.544 and 0.026%, settle_lo 0.89,
+0.92 and 0.84 us, compliance under 0.005% and model_agreement 0.61, 0.46 and
+0.56%; trim, dnl, booster, overhead and the logic rows read as in the run of
+commit 845fdf8, and the four planted faults are caught. Every testbench ran
+about three times slower than in that run a day earlier (pulse_hi at tt in 11.9
+against 3.3 minutes), and the three stress_passive runs were the last to start.
+The README's table and run times and the datasheet's table and pulse curves
+come from this run.

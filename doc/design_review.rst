@@ -551,3 +551,25 @@ runs are in the README.
      - pending list untrue
      - Each pending row states what the last run shows, with the run named.
      - reading
+
+6. Findings of the full-scale passive phase
+===========================================
+
+A stress scan through a full-scale pulse and its passive balancing phase
+brought the finding below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 26 10 35 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix as built, or the reason for none
+     - Covered by
+   * - R44
+     - After GAP the DAC switch closed before the select: IBUS stepped from
+       0 V to the stack's bottom node (2.25 V).
+     - destroys devices
+     - yb_nonov holds OI low until a select is on; bleed gates use VGR.
+     - stress_passive at each corner
