@@ -154,8 +154,8 @@ xnapoi   oind   oisel  VDD    VDD  sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as
 xnbpoi   oind   oid2   VDD    VDD  sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnanoi   oinx   oisel  VSS    VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnbnoi   oind   oid2   oinx   VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* 4 um against the inverter's 1 um hvt pfet leaves OI under 0.1 V while both
-* drive (about 0.2 mA for the 3 to 6 ns of a phase start).
+* 4 um against the inverter's 1 um hvt pfet left OI at 0.03 V while both drove
+* at ff_hot (stress_passive), for the 3 to 6 ns of a phase start.
 xcloi    OI     oind   VSS    VSS  sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * A0 to AD0
@@ -198,7 +198,7 @@ xona1    AD1    a1nd   VSS    VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as
 * while the ground device still sources the load current, with BOT below VSS
 * (-0.08 V at 504 uA at ff_hot), and a switch gate at VDD then held 1.99 V to
 * its drain (stress_passive at ff_hot). BD swings to VGR, as the ground gates
-* do, and still leaves 0.6 V of overdrive to the 1 uA bleed at ss_cold.
+* do, and still leaves about 0.6 V of overdrive to the 1 uA bleed at ss_cold.
 xbdp0    BD0    AD0_N  VGR    VDD  sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xbdn0    BD0    AD0_N  VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xbdp1    BD1    AD1_N  VGR    VDD  sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
