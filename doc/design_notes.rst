@@ -1171,7 +1171,8 @@ balance (0.139% on the tree of commit 4689660, as in the sign-off of commit
    took more charge from IBUS after its bits had turned off, the cascode gate
    came to rest in GAP at 0.18 V instead of 0.52 V, and the next phase start
    lost 18 pC: charge_balance_hi 0.509%. The select sense, kicked through the
-   NAND gates by OI's logic edge, reached 2.00 V at ff_hot.
+   NAND gates by OI's logic edge, reached 2.00 V at ff_hot, and 1.97 V with
+   12 fF on it.
 2. A transmission gate from OI to the switch, shut with the switch's gate
    pulled down until a select was on, left the cascode gate at 0.32 V:
    0.394%.
