@@ -65,9 +65,10 @@ rth1   th1s th1 100
 rth0   th0s th0 100
 
 * Test pins
+* TEST is fed from test_v through test_r.
 vvtrim vtrim 0 0.6
-vtest  tsrc  0 0.6
-rtest  tsrc  test 1k
+vtest  tsrc  0 {test_v}
+rtest  tsrc  test {test_r}
 cdrop  dropout 0 10f
 cready ready   0 10f
 

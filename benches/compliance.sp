@@ -5,7 +5,7 @@ compliance: 504 uA into 100 ohm, then into a load that drops 5 V
 * The compliance command sets trim_hi from a trim sweep and rhigh from the
 * trimmed current before it runs this deck.
 .param vdd=1.8 vstim=6.0
-.param code=63 code_late=63 tcode=1 range=1 trim_lo=16 trim_hi=16
+.param code=63 code_late=63 tcode=1 range=1 trim_lo=16 trim_hi=16 test_v=0.6 test_r=1k
 .param tclk0=0 trstn=0.18437u rhigh=9.82k
 .include channel.inc
 

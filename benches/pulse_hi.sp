@@ -3,7 +3,7 @@ pulse_hi: high-range charge-balanced pulse, 248 uA into 2.5 nF
 * pulse_hi.sp  high-range pulse with passive balancing phase
 * ------------------------------------------------------------------------------
 .param vdd=1.8 vstim=6.0
-.param code=31 code_late=31 tcode=1 range=1 trim_lo=16 trim_hi=16
+.param code=31 code_late=31 tcode=1 range=1 trim_lo=16 trim_hi=16 test_v=0.6 test_r=1k
 .param tclk0=0 trstn=0.18437u
 .include channel.inc
 

@@ -3,7 +3,7 @@ pulse_lo: low-range charge-balanced pulse, 63 uA into 40 kohm and 2.5 nF
 * pulse_lo.sp  low-range pulse with active balancing phase
 * ------------------------------------------------------------------------------
 .param vdd=1.8 vstim=6.0
-.param code=63 code_late=63 tcode=1 range=0 trim_lo=16 trim_hi=16
+.param code=63 code_late=63 tcode=1 range=0 trim_lo=16 trim_hi=16 test_v=0.6 test_r=1k
 .param tclk0=0 trstn=0.18437u
 .include channel.inc
 

@@ -3,7 +3,7 @@ stress: device stress from VDD absent through an aborted and a low-code pulse at
 * stress.sp  power-up, aborted pulse, reset and a low-code pulse
 * ------------------------------------------------------------------------------
 .param vdd=1.8 vstim=7.0
-.param code=63 code_late=10 tcode=59.88479u range=1 trim_lo=16 trim_hi=16
+.param code=63 code_late=10 tcode=59.88479u range=1 trim_lo=16 trim_hi=16 test_v=0.6 test_r=1k
 .param tclk0=21.5u trstn=21.68436u
 .include channel.inc
 * Gear keeps trapezoidal ringing out of the peaks. The looser charge tolerance

@@ -3,7 +3,7 @@ stress_start: device stress from charged electrodes with VDD absent
 * stress_start.sp  charged electrodes at power-up and a pulse asked early
 * ------------------------------------------------------------------------------
 .param vdd=1.8 vstim=7.0
-.param code=63 code_late=63 tcode=1 range=1 trim_lo=16 trim_hi=16
+.param code=63 code_late=63 tcode=1 range=1 trim_lo=16 trim_hi=16 test_v=0.6 test_r=1k
 .param tclk0=21.5u trstn=21.68436u
 .include channel.inc
 .options method=gear chgtol=1e-13
