@@ -37,14 +37,9 @@ LOGIC := build/logic
 .PHONY: logic test-logic
 all: logic
 
-logic: $(LOGIC)/yb_ctrl.vvp $(LOGIC)/yb_logic.vvp $(VENV)/.done
+logic: $(LOGIC)/yb_logic.vvp $(VENV)/.done
 
-# Icarus image of the logic for the d_cosim bridges of the whole-channel benches
-$(LOGIC)/yb_ctrl.vvp: rtl/yb_ctrl.sv benches/yb_ctrl_cosim.sv
-	mkdir -p $(@D)
-	$(IVERILOG) -g2012 -s yb_ctrl_cosim -o $@ benches/yb_ctrl_cosim.sv rtl/yb_ctrl.sv
-
-# The whole logic with the trim search, for the trim testbench
+# Icarus image of the logic for the d_cosim bridges of the testbenches
 $(LOGIC)/yb_logic.vvp: rtl/yb_logic.sv rtl/yb_ctrl.sv rtl/yb_trim.sv benches/yb_logic_cosim.sv
 	mkdir -p $(@D)
 	$(IVERILOG) -g2012 -s yb_logic_cosim -o $@ benches/yb_logic_cosim.sv rtl/yb_logic.sv rtl/yb_ctrl.sv rtl/yb_trim.sv

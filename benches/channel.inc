@@ -4,11 +4,11 @@
 .include ../spice/yb_channel.spice
 
 * Logic co-simulation
-* The RTL of yb_ctrl runs in Icarus behind the bridges of its subcircuit.
-.model yb_ctrl_adc adc_bridge (in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p)
-.model yb_ctrl_dac  dac_bridge (out_low=0 out_high={vdd} t_rise=50p t_fall=50p)
-.model yb_ctrl_dacn dac_bridge (out_low={vdd} out_high=0 t_rise=50p t_fall=50p)
-.model yb_ctrl_rtl d_cosim (simulation="ivlng" sim_args=["$ROOT/build/logic/yb_ctrl.vvp"] delay=0.3n)
+* The RTL of yb_logic runs in Icarus behind the bridges of its subcircuit.
+.model yb_logic_adc adc_bridge (in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p)
+.model yb_logic_dac  dac_bridge (out_low=0 out_high={vdd} t_rise=50p t_fall=50p)
+.model yb_logic_dacn dac_bridge (out_low={vdd} out_high=0 t_rise=50p t_fall=50p)
+.model yb_logic_rtl d_cosim (simulation="ivlng" sim_args=["$ROOT/build/logic/yb_logic.vvp"] delay=0.3n)
 
 * Reference
 iiref  0 iref 5u
@@ -71,6 +71,12 @@ vtest  tsrc  0 {test_v}
 rtest  tsrc  test {test_r}
 cdrop  dropout 0 10f
 cready ready   0 10f
+cdone  trim_done 0 10f
+cq4    trim_q4 0 10f
+cq3    trim_q3 0 10f
+cq2    trim_q2 0 10f
+cq1    trim_q1 0 10f
+cq0    trim_q0 0 10f
 
 * Electrode pads
 cpad0  e0 0 1p
@@ -78,4 +84,4 @@ cpad1  e1 0 1p
 
 xdut vdd 0 vstim e0 e1 iref clk rst_n state3 state2 state1 state0
 + code5 code4 code3 code2 code1 code0 range tl4 tl3 tl2 tl1 tl0 th4 th3 th2 th1 th0
-+ test vtrim dropout ready yb_channel
++ test vtrim dropout ready trim_done trim_q4 trim_q3 trim_q2 trim_q1 trim_q0 yb_channel

@@ -1,18 +1,17 @@
 // ------------------------------------------------------------------------------
-// yb_logic_cosim.sv  yb_logic packed into two vectors for d_cosim
+// yb_logic_cosim.sv  yb_logic packed into vectors for d_cosim
 // ------------------------------------------------------------------------------
 `timescale 1ns / 1ps
 
-// ngspice's ivlng bridge maps one input vector and one output vector, each MSB
-// first. Only the outputs that the trim testbench loads leave, and READY, 32
-// bits in all. With all 45 outputs the transient stalled, in one vector at its
-// first step and in two vectors about a hundred times slower than the 29 outputs
-// that yb_ctrl then had.
-// TRIM_Q is left out, because TL and TH carry the search register of their
-// range until the trim state ends.
+// ngspice's ivlng bridge maps one input vector and then the output vectors, each
+// MSB first, and carries at most 32 bits in a vector, so the 46 outputs leave in
+// two: the control outputs and the trim outputs. G0 and G1 leave inverted,
+// because d_cosim holds every output at 0 until the first event and both are 1
+// in REST.
 module yb_logic_cosim (
   input  logic [23:0] pins_in,
-  output logic [31:0] pins_out
+  output logic [29:0] control_out,
+  output logic [15:0] trim_out
 );
 
   logic G0, G1, S0, S1, A0, A1, F0, F1, RDIV, ENL, ENH, BEN, OI, OT;
@@ -37,8 +36,9 @@ module yb_logic_cosim (
     .TL (TL), .TH (TH), .TRIM_DONE (TRIM_DONE), .TRIM_Q (TRIM_Q), .READY (READY)
   );
 
-  assign pins_out = {ENL, ENH, BEN, OI, OT,
-                     BL5, BL4, BL3, BL2, BL1, BL0, BH5, BH4, BH3, BH2, BH1, BH0,
-                     CEN, CSEL, DROPOUT, TL, TH, TRIM_DONE, READY};
+  assign control_out = {!G0, !G1, S0, S1, A0, A1, F0, F1, RDIV, ENL, ENH, BEN, OI, OT,
+                        BL5, BL4, BL3, BL2, BL1, BL0, BH5, BH4, BH3, BH2, BH1, BH0,
+                        CEN, CSEL, DROPOUT, READY};
+  assign trim_out    = {TL, TH, TRIM_DONE, TRIM_Q};
 
 endmodule

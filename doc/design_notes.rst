@@ -702,10 +702,11 @@ and then measures the full-scale current at the code found with IBUS held at
 had (trim, schematic, signoff sim). Three traps were met:
 
 - One image with all 45 outputs in one vector stalled the transient at its
-  first step. With the outputs in two vectors it ran, but about a hundred
-  times slower than yb_ctrl's 29 outputs (0.4 us in 5 minutes). The wrapper
-  now passes the 31 outputs that the testbench loads, and the result is read
-  from TL or TH, which carry the search register until the trim state ends.
+  first step: ivlng carries a vector in one 32-bit word. With the outputs in
+  two vectors it ran, but about a hundred times slower than yb_ctrl's 29
+  outputs (0.4 us in 5 minutes). The wrapper then passed only the 31 outputs
+  that the testbench loads. This slowdown did not recur when the channel took
+  the whole logic in two vectors of 30 and 16 bits (section 10).
 - Two ivlng images in one ngspice do not work: the second stops with "This VVP
   simulation has already run and can not be reused".
 - The search takes 330 clocks a range at trtol=1, so the trim testbench costs
@@ -1219,3 +1220,47 @@ about three times slower than in that run a day earlier (pulse_hi at tt in 11.9
 against 3.3 minutes), and the three stress_passive runs were the last to start.
 The README's table and run times and the datasheet's table and pulse curves
 come from this run.
+
+10. Trim search on the channel
+==============================
+
+10.1 The channel held no search
+-------------------------------
+
+The top cell instantiated yb_ctrl and no yb_trim: TRIM_LO and TRIM_HI went
+straight to yb_bias, the channel had no TRIM_DONE or TRIM_Q pins, and the
+comparator was clocked at every clock of the trim states. The trim testbench
+runs yb_logic on yb_bias, yb_dac, yb_booster and yb_cmp outside the channel, so
+the top cell's wiring was never simulated in a trim state.
+
+benches/trim_channel.sp runs the trim state of one range (parameter range) on
+the whole channel: TEST fed from 1.5 V through the bench resistor of the range,
+VTRIM at 0.6 V, the TRIM pins at code 16, and the figures read at falling edge
+367, 40 clocks after the fifth decision. It prints the full-scale error of the
+current into TEST against code 63 of the range, TRIM_DONE and TRIM_Q; the rows
+trim_channel and trim_channel_done stand in signoff/yelbridge.toml. On the
+previous channel (commit 9303ae3, which adds the testbench alone; ``signoff
+sim`` of trim_channel, extracted adapter) each run stopped at its measures with
+"no such vector as v(trim_done)" and v(trim_q4) to v(trim_q0), and the current
+into TEST at the pins' code 16 was 0.61% off full scale at tt, 5.62% at ss_cold
+and 4.33% at ff_hot in the low range, and 0.30% at tt in the high range.
+
+10.2 Fix
+--------
+
+yb_channel now holds yb_logic, the whole logic: its TL and TH set yb_bias (the
+search register of the range in its trim state, the TRIM pins otherwise),
+TRIM_DONE and TRIM_Q[4:0] are channel pins, and CEN comes from yb_logic, which
+clocks the comparator in a trim state only in the last six clocks of each
+trial. TL and TH carry the 20 fF wire estimate of the other logic outputs.
+The co-simulation image carries all 46 outputs in two vectors, the 30 of the
+control and the 16 of the trim (benches/yb_logic_cosim.sv); the spice view
+spice/yb_logic.spice now has every output, and the trim testbench reads the
+code found from TRIM_Q. yb_ctrl's own view and image are gone.
+
+At tt the search found code 16 in both ranges, with 0.566% (low) and 0.301%
+(high) after trim and TRIM_DONE high (``signoff sim`` of trim_channel at each
+range). pulse_hi at tt read charge_balance_hi 0.155% against 0.156% on the
+previous tree, with the same settle_us and amp_error_pct to four digits; run
+beside it on the same machine it took 871 s against 779 s.
+

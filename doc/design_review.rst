@@ -573,3 +573,25 @@ brought the finding below.
      - destroys devices
      - yb_nonov holds OI low until a select is on; bleed gates use VGR.
      - stress_passive at each corner
+
+7. Findings of the trim search on the channel
+=============================================
+
+A trim testbench on the whole channel brought the finding below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 26 10 35 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix as built, or the reason for none
+     - Covered by
+   * - R45
+     - yb_channel held yb_ctrl alone: no trim search, no TRIM_DONE or TRIM_Q
+       pins.
+     - production trim missing
+     - yb_channel holds yb_logic; TL and TH set the bias, and the logic gates
+       the comparator clock.
+     - trim_channel at each corner, both ranges

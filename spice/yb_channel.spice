@@ -4,17 +4,22 @@
 .subckt yb_channel VDD VSS VSTIM E0 E1 IREF CLK RST_N STATE3 STATE2 STATE1 STATE0
 + CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 RANGE
 + TRIM_LO4 TRIM_LO3 TRIM_LO2 TRIM_LO1 TRIM_LO0 TRIM_HI4 TRIM_HI3 TRIM_HI2 TRIM_HI1 TRIM_HI0
-+ TEST VTRIM DROPOUT READY
++ TEST VTRIM DROPOUT READY TRIM_DONE TRIM_Q4 TRIM_Q3 TRIM_Q2 TRIM_Q1 TRIM_Q0
 
 * Clock buffer
 * The comparator and the logic take CLK from a kit clock buffer, so the pin's
 * own edge only has to reach one gate.
 xclkb  CLK VSS VSS VDD VDD CLKB sky130_fd_sc_hd__clkbuf_4
 
-* Control logic
-xctrl  VDD VSS CLKB RST_N STATE3 STATE2 STATE1 STATE0 RANGE CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 DROP
+* Logic
+* yb_logic runs the control and, in TRIM_LO and TRIM_HI, the trim search. Its
+* TL and TH set the bias: the search register of the range in its trim state,
+* the TRIM pins otherwise. The comparator is clocked only as the logic gates it.
+xlogic VDD VSS CLKB RST_N STATE3 STATE2 STATE1 STATE0 RANGE CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 DROP
++ TRIM_LO4 TRIM_LO3 TRIM_LO2 TRIM_LO1 TRIM_LO0 TRIM_HI4 TRIM_HI3 TRIM_HI2 TRIM_HI1 TRIM_HI0
 + G0 G1 S0 S1 A0 A1 F0 F1 RDIV ENL ENH BEN OI OT BL5 BL4 BL3 BL2 BL1 BL0 BH5 BH4 BH3 BH2 BH1 BH0
-+ CEN CSEL DROPOUT READY yb_ctrl
++ CEN CSEL DROPOUT READY TL4 TL3 TL2 TL1 TL0 TH4 TH3 TH2 TH1 TH0 TRIM_DONE
++ TRIM_Q4 TRIM_Q3 TRIM_Q2 TRIM_Q1 TRIM_Q0 yb_logic
 
 * yb_nonov also holds the logic's OI low until a select is on.
 xnonov VDD VSS G0 G1 S0 S1 A0 A1 RDIV CSEL BEN OI
@@ -22,7 +27,7 @@ xnonov VDD VSS G0 G1 S0 S1 A0 A1 RDIV CSEL BEN OI
 
 * Bias and DAC
 xbias  VDD VSS IREF VPT VPB VB_LO VB_HI VREG VDO ENL ENH
-+ TRIM_LO4 TRIM_LO3 TRIM_LO2 TRIM_LO1 TRIM_LO0 TRIM_HI4 TRIM_HI3 TRIM_HI2 TRIM_HI1 TRIM_HI0 VBN yb_bias
++ TL4 TL3 TL2 TL1 TL0 TH4 TH3 TH2 TH1 TH0 VBN yb_bias
 xdac   IBUS TEST VSS VB_LO VB_HI CG SUM OI OT
 + BL5 BL4 BL3 BL2 BL1 BL0 BH5 BH4 BH3 BH2 BH1 BH0 yb_dac
 xboost VDD VSS VPB VREG SUM CG BEN BEN_N yb_booster
@@ -82,6 +87,16 @@ cwbh3  BH3      VSS 20f
 cwbh2  BH2      VSS 20f
 cwbh1  BH1      VSS 20f
 cwbh0  BH0      VSS 20f
+cwtl4  TL4      VSS 20f
+cwtl3  TL3      VSS 20f
+cwtl2  TL2      VSS 20f
+cwtl1  TL1      VSS 20f
+cwtl0  TL0      VSS 20f
+cwth4  TH4      VSS 20f
+cwth3  TH3      VSS 20f
+cwth2  TH2      VSS 20f
+cwth1  TH1      VSS 20f
+cwth0  TH0      VSS 20f
 
 * Driver outputs
 * The enables that yb_nonov drives into the adapters, the anodes, the clamp,

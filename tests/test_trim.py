@@ -180,10 +180,11 @@ def test_search_deck_of_low_range():
     assert "vsl4 sl4_drive 0 {vdd*1}" in lines and "vsl0 sl0_drive 0 {vdd*0}" in lines
     assert "vsh4 sh4_drive 0 {vdd*1}" in lines
 
-    # the result is read from the low range's trim pins, the trials before each decision
+    # the result is read from TRIM_Q, the trials from the low range's trim pins
+    # before each decision
     stop = trim.decision_times()[-1] + 2 * trim.CLOCK_PERIOD_S
-    assert f"meas tran result4_v find v(tl4) at={stop:.6g}" in lines
-    assert f"meas tran result0_v find v(tl0) at={stop:.6g}" in lines
+    assert f"meas tran result4_v find v(q4) at={stop:.6g}" in lines
+    assert f"meas tran result0_v find v(q0) at={stop:.6g}" in lines
     first = trim.decision_times()[0]
     assert f"meas tran decision0_v find v(dropout) at={first:.6g}" in lines
     assert f"meas tran trial0_4_v find v(tl4) at={first:.6g}" in lines
@@ -196,7 +197,8 @@ def test_search_deck_of_high_range_reads_its_own_pins():
     assert "rtrim source test 1790" in lines and "vrange range_drive 0 {vdd*1}" in lines
     # TRIM_HI is 1001
     assert any(line.startswith("vst0 st0_drive 0 {vdd*1}") for line in lines)
-    assert any(line.startswith("meas tran result4_v find v(th4)") for line in lines)
+    assert any(line.startswith("meas tran trial0_4_v find v(th4)") for line in lines)
+    assert any(line.startswith("meas tran result4_v find v(q4)") for line in lines)
     assert not any("v(tl" in line for line in lines if line.startswith("meas"))
 
 

@@ -245,6 +245,7 @@ def search_fixture(span, stored, image):
              "* Logic models",
              ".model yb_logic_adc adc_bridge (in_low={vdd/2} in_high={vdd/2} "
              "rise_delay=10p fall_delay=10p)",
+             ".model yb_logic_dac dac_bridge (out_low=0 out_high={vdd} t_rise=50p t_fall=50p)",
              ".model yb_logic_dacn dac_bridge (out_low={vdd} out_high=0 t_rise=50p t_fall=50p)",
              f'.model yb_logic_rtl d_cosim (simulation="ivlng" sim_args=["{image}"] delay=0.3n)',
              "",
@@ -283,8 +284,9 @@ def search_fixture(span, stored, image):
               "xlogic vdd 0 clkb rst_n st3 st2 st1 st0 range",
               "+ code5 code4 code3 code2 code1 code0 drop",
               "+ sl4 sl3 sl2 sl1 sl0 sh4 sh3 sh2 sh1 sh0",
-              "+ enl enh ben oi ot bl5 bl4 bl3 bl2 bl1 bl0 bh5 bh4 bh3 bh2 bh1 bh0",
-              "+ cen csel dropout tl4 tl3 tl2 tl1 tl0 th4 th3 th2 th1 th0 done ready yb_logic",
+              "+ g0 g1 s0 s1 a0 a1 f0 f1 rdiv enl enh ben oi ot",
+              "+ bl5 bl4 bl3 bl2 bl1 bl0 bh5 bh4 bh3 bh2 bh1 bh0 cen csel dropout ready",
+              "+ tl4 tl3 tl2 tl1 tl0 th4 th3 th2 th1 th0 done q4 q3 q2 q1 q0 yb_logic",
               "xinben ben 0 0 vdd vdd ben_n sky130_fd_sc_hd__inv_1",
               "xincsel csel 0 0 vdd vdd csel_n sky130_fd_sc_hd__inv_1",
               "cdropout dropout 0 10f"]
@@ -302,9 +304,9 @@ def search_deck(span, stored, header, netlist, image):
                f"tran 2n {stop:.6g}",
                f"meas tran supply_v find v(vdd) at={stop:.6g}",
                f"meas tran done_v find v(done) at={stop:.6g}"]
-    # The search register of the range drives its trim pins until the state ends
-    control += [f"meas tran result{bit}_v find v({TRIM_PINS[span.name][TRIM_BITS - 1 - bit]}) "
-                f"at={stop:.6g}" for bit in reversed(range(TRIM_BITS))]
+    # The code found leaves on TRIM_Q, which shows the range that RANGE selects
+    control += [f"meas tran result{bit}_v find v(q{bit}) at={stop:.6g}"
+                for bit in reversed(range(TRIM_BITS))]
     for index, time in enumerate(times):
         control.append(f"meas tran decision{index}_v find v(dropout) at={time:.6g}")
         control += [f"meas tran trial{index}_{bit}_v find v({TRIM_PINS[span.name][TRIM_BITS - 1 - bit]}) "

@@ -22,7 +22,7 @@ switch controls.
                                |
    IREF -> yb_bias (unit bias and trim, V_REG, V_DO, bias mirrors)
    yb_cmp (StrongARM at CLK) compares IBUS with V_DO, or TEST with VTRIM -> DROPOUT
-   yb_ctrl (rtl/yb_ctrl.sv, co-simulated behind kit cells) -> yb_nonov -> switch enables
+   yb_logic (rtl/: yb_ctrl and yb_trim, co-simulated behind kit cells) -> yb_nonov -> switch enables
 ```
 
 ## 1. Results
@@ -31,16 +31,19 @@ The datasheet (doc/datasheet.rst) describes the channel, its pins, states and ti
 every row with its figure at each corner, the model's records, the curves and the known
 limitations. Its table of rows is repeated below. The figures were printed by `.ci/run` in a clean
 clone of commit 015084c with an empty HOME (`signoff run` of both configurations). The whole-channel
-testbenches (pulse_hi, pulse_lo, compliance, stress, stress_start, stress_passive and the model's
-transistor pulse) simulate the extracted adapter (yb_hva, drawn by layout/hva.py, capacitance only)
-and every other block as its schematic, with the control logic co-simulated from its RTL behind kit cells. The block
-testbenches (trim, dnl, booster) simulate schematics, and the trim testbench runs the search in the
-co-simulated logic. The logic rows come from Icarus and the stock OpenROAD flow, model_agreement
+testbenches (pulse_hi, pulse_lo, compliance, stress, stress_start, stress_passive, trim_channel and
+the model's transistor pulse) simulate the extracted adapter (yb_hva, drawn by layout/hva.py, capacitance only)
+and every other block as its schematic, with the logic co-simulated from its RTL behind kit cells. The block
+testbenches (trim, dnl, booster) simulate schematics; the trim testbench and trim_channel both run
+the search in the co-simulated logic, the first on the bias, DAC, booster and comparator alone and
+the second on the whole channel. The logic rows come from Icarus and the stock OpenROAD flow, model_agreement
 compares the model (parameters from block runs on the schematic) with the transistor pulse of the
 same run, and hva_stress_lv comes from the extracted adapter alone. The stress_start and
 stress_passive rows are the project's own: stress scans that start from charged electrodes with VDD
 absent, and that run a 504 uA phase of 20 us into 2.5 nF, a GAP of 10 us and the passive balancing
-phase. The corners are those of the locked limits (tt: 1.8 V, 27 C, VSTIM 6 V; ss_cold: 1.71 V, 0 C, VSTIM 5 V; ff_hot:
+phase. The trim_channel rows are also the project's own: the logic's search of each range on the
+whole channel, TEST fed through the bench resistor from 1.5 V, read 40 clocks after the last
+decision. The corners are those of the locked limits (tt: 1.8 V, 27 C, VSTIM 6 V; ss_cold: 1.71 V, 0 C, VSTIM 5 V; ff_hot:
 1.89 V, 70 C, VSTIM 7 V; stress at VSTIM 7 V at every corner). A row marked open is listed in
 `signoff/pending`.
 
@@ -227,7 +230,7 @@ when VDD is lost.
 | rtl/yb_logic.sv | the one top of the logic, yb_ctrl and yb_trim |
 | flow/ | settings and constraints of the stock OpenROAD flow (scripts/logic_flow.py runs it) |
 | layout/ | the gdstk script that draws yb_hva, and the script of its picture (doc/hva_layout.png) |
-| benches/ | ngspice testbenches, the d_cosim wrappers of the logic, the model's block runs and the crossing configuration |
+| benches/ | ngspice testbenches, the d_cosim wrapper of the logic, the model's block runs and the crossing configuration |
 | yelbridge/ | measurement code (charge, settling, stress scan, DNL), the model and its testbench, the trim, compliance and logic commands |
 | sizing/ | gm/ID and delay tables built from ngspice sweeps into build/sizing |
 | scripts/ | Yosys script of the logic, the flow script, the model's records and the datasheet plots and table |
