@@ -1264,3 +1264,23 @@ range). pulse_hi at tt read charge_balance_hi 0.155% against 0.156% on the
 previous tree, with the same settle_us and amp_error_pct to four digits; run
 beside it on the same machine it took 871 s against 779 s.
 
+10.3 Sign-off
+-------------
+
+``.ci/run`` in a clean clone of commit 3a56af1 with an empty HOME, its own
+virtual environment and a copy of the locked limits beside it exited 0 in 39.3
+minutes on 8 cores, over the 30-minute aim (pending row ci-time), with 268
+minutes of busy CPU. signoff/hva.toml: SIGNOFF PASS. signoff/yelbridge.toml:
+SIGNOFF OPEN, the only failing row being settle_hi (16.54, 16.51 and 16.52 us),
+which is listed. trim_channel found codes 16 and 16 at tt, 22 and 16 at
+ss_cold and 11 and 16 at ff_hot (low and high range), leaving 0.57 and 0.30%,
+0.30 and 0.88%, and 0.64 and 1.01%, with TRIM_DONE high in all six runs; the
+block trim testbench found the same low-range codes. In the high range at tt
+the block testbench now finds code 15 (1.22%) where the run of commit 015084c
+found 16 (0.30%): at code 16 the current is 502.5 uA, so TEST sits 0.5 mV
+above VTRIM at the first trial and that decision falls at the comparator's
+resolution (pending row trim-rounding). Every other row reads as in that run
+to within 0.01 V or 0.02%: stress_lv 1.855, 1.765 and 1.956 V, stress_passive_lv
+1.857, 1.856 and 1.956 V, charge_balance_hi 0.155, 0.133 and 0.241%,
+model_agreement 0.61, 0.46 and 0.56%.
+
