@@ -1279,8 +1279,8 @@ block trim testbench found the same low-range codes. In the high range at tt
 the block testbench now finds code 15 (1.22%) where the run of commit 015084c
 found 16 (0.30%): at code 16 the current is 502.5 uA, so TEST sits 0.5 mV
 above VTRIM at the first trial and that decision falls at the comparator's
-resolution (pending row trim-rounding). Every other row reads as in that run
-to within 0.01 V or 0.02%: stress_lv 1.855, 1.765 and 1.956 V, stress_passive_lv
+resolution (pending row trim-rounding). The rows compared with that run
+moved by at most 0.011 V or 0.02%: stress_lv 1.855, 1.765 and 1.956 V, stress_passive_lv
 1.857, 1.856 and 1.956 V, charge_balance_hi 0.155, 0.133 and 0.241%,
 model_agreement 0.61, 0.46 and 0.56%.
 
