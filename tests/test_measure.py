@@ -337,6 +337,66 @@ def test_pulse_garbled_argument_fails(tmp_path, capsys):
     assert len(capsys.readouterr().err.splitlines()) == 1
 
 
+PHASE_ARGUMENTS = ["--t1", "10u", "--lsb", "4u", "--code", "62"]
+
+
+def phase_table(path, order=("time", "i(vload)"), tau=0.7e-6):
+    time = grid()
+    columns = {"time": time, "i(vload)": phase(time, T1, 0.98 * AMPLITUDE, tau)}
+    write_table(path, {name: columns[name] for name in order})
+
+
+def test_phase_command(tmp_path, capsys, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    phase_table(tmp_path / "pulse.txt")
+    assert post.main(["phase", "--data", str(tmp_path / "pulse.txt"), *PHASE_ARGUMENTS]) == 0
+    figures = figures_of(capsys.readouterr().out)
+    final = 1e6 * expected_final(0.98 * AMPLITUDE, 0.7e-6)
+    assert list(figures) == ["i_final_ua", "settle_us", "amp_error_pct"]
+    assert figures["i_final_ua"] == pytest.approx(final, rel=1e-5)
+    assert figures["settle_us"] == pytest.approx(1e6 * expected_settle(0.98 * AMPLITUDE, 0.7e-6),
+                                                 abs=2e-3)
+    assert figures["amp_error_pct"] == pytest.approx(100 * abs(final - 248) / 248, rel=1e-4)
+
+
+@pytest.mark.parametrize("tau", [0.3e-6, 0.6e-6])
+def test_phase_settle_scales_with_tau(tmp_path, capsys, monkeypatch, tau):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    phase_table(tmp_path / "pulse.txt", tau=tau)
+    assert post.main(["phase", "--data", str(tmp_path / "pulse.txt"), *PHASE_ARGUMENTS]) == 0
+    settle = figures_of(capsys.readouterr().out)["settle_us"]
+    assert settle == pytest.approx(1e6 * expected_settle(0.98 * AMPLITUDE, tau), rel=2e-3)
+
+
+def test_phase_missing_column_fails(tmp_path, capsys):
+    phase_table(tmp_path / "pulse.txt", order=("time",))
+    assert post.main(["phase", "--data", str(tmp_path / "pulse.txt"), *PHASE_ARGUMENTS]) != 0
+    captured = capsys.readouterr()
+    assert " = " not in captured.out
+    assert "i(vload)" in captured.err and len(captured.err.splitlines()) == 1
+
+
+@pytest.mark.parametrize("arguments", [
+    ["--t1", "80u", "--lsb", "4u", "--code", "62"],
+    ["--t1", "10u", "--lsb", "4u", "--code", "0"],
+])
+def test_phase_bad_window_or_target_fails(tmp_path, capsys, arguments):
+    phase_table(tmp_path / "pulse.txt")
+    assert post.main(["phase", "--data", str(tmp_path / "pulse.txt"), *arguments]) != 0
+    captured = capsys.readouterr()
+    assert " = " not in captured.out
+    assert len(captured.err.splitlines()) == 1
+
+
+def test_phase_garbled_table_fails(tmp_path, capsys):
+    phase_table(tmp_path / "pulse.txt")
+    text = (tmp_path / "pulse.txt").read_text().splitlines()
+    text[40] = text[40].replace("e", "x", 1)
+    (tmp_path / "pulse.txt").write_text("\n".join(text) + "\n")
+    assert post.main(["phase", "--data", str(tmp_path / "pulse.txt"), *PHASE_ARGUMENTS]) != 0
+    assert " = " not in capsys.readouterr().out
+
+
 def test_spice_suffixes():
     assert post.spice_number("20u") == pytest.approx(20e-6)
     assert post.spice_number("1.5meg") == pytest.approx(1.5e6)

@@ -14,6 +14,7 @@ from yelbridge import measure
 from yelbridge.waves import read_table
 
 PULSE_COLUMNS  = ("time", "i(vload)", "i(vvdd)", "i(vvstim)")
+PHASE_COLUMNS  = ("time", "i(vload)")
 DNL_COLUMNS    = ("code", "i_lo", "i_hi")
 SCALE_SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3,
                   "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
@@ -115,6 +116,22 @@ def pulse(arguments):
                        arguments.hold_end, arguments.lsb, arguments.code))
 
 
+def phase_figures(time, load, t1, lsb, code):
+    """Settling and amplitude of one phase that starts at t1."""
+    final = measure.final_current(time, load, t1)
+    return {
+        "i_final_ua":    1e6 * final,
+        "settle_us":     1e6 * measure.settle_time(time, load, t1, final),
+        "amp_error_pct": measure.amplitude_error_pct((final,), code, lsb),
+    }
+
+
+def phase(arguments):
+    path = data_path(arguments.data)
+    time, load = columns_of(read_table(path), PHASE_COLUMNS, path)
+    emit(phase_figures(time, load, arguments.t1, arguments.lsb, arguments.code))
+
+
 # ------------------------------------------------------------------------------
 # DNL bench
 # ------------------------------------------------------------------------------
@@ -169,6 +186,13 @@ def parser():
     pulse_command.add_argument("--lsb", type=spice_number, required=True)
     pulse_command.add_argument("--code", type=int, required=True)
     pulse_command.set_defaults(handler=pulse)
+
+    phase_command = commands.add_parser("phase", help="settling of one phase")
+    phase_command.add_argument("--data", required=True)
+    phase_command.add_argument("--t1", type=spice_number, required=True)
+    phase_command.add_argument("--lsb", type=spice_number, required=True)
+    phase_command.add_argument("--code", type=int, required=True)
+    phase_command.set_defaults(handler=phase)
 
     dnl_command = commands.add_parser("dnl", help="DNL and full-scale figures")
     dnl_command.add_argument("--data", required=True)
