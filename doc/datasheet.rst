@@ -322,16 +322,17 @@ phase is selected.
 ==================
 
 The table below holds every row of the specification and the rows of the
-project's own cases (stress_start, stress_passive, trim_channel and the
-adapter's hva_stress_lv), each as the worst value at each corner of the whole
-sign-off run named in its first line. The whole-channel testbenches (pulse_hi,
-pulse_lo, compliance, stress, stress_start, stress_passive, trim_channel and
-the transistor pulse of the model) simulate the extracted adapter and every other block as its
-schematic, with the logic co-simulated from its RTL behind kit cells. The block
-testbenches (trim, dnl, booster) simulate schematics, the logic rows come from
-Icarus and the OpenROAD flow, hva_stress_lv comes from the extracted adapter
-alone, and model_agreement compares the model with the transistors. A row marked open
-is listed in signoff/pending.
+project's own cases (stress_start, stress_passive, trim_channel, settle_code1
+and the adapter's hva_stress_lv), each as the worst value at each corner of the
+whole sign-off run named in its first line. The whole-channel testbenches
+(pulse_hi, pulse_lo, settle_code1, compliance, stress, stress_start,
+stress_passive, trim_channel and the transistor pulse of the model) simulate
+the extracted adapter and every other block as its schematic, with the logic
+co-simulated from its RTL behind kit cells. The block testbenches (trim, dnl,
+booster) simulate schematics, the logic rows come from Icarus and the OpenROAD
+flow, hva_stress_lv comes from the extracted adapter alone, and model_agreement
+compares the model with the transistors. A row marked open is listed in
+signoff/pending.
 
 .. include:: results_table.rst
 

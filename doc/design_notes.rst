@@ -54,7 +54,8 @@ all three corners.
 
 Every bench holding yb_cmp failed at ss_cold with "could not find a valid
 modelname". The kit has no ss bin for nfet_01v8 at W = 0.42 um and L = 20 um.
-The switches are now 0.5/20 um.
+The switches became 0.5/20 um; the IBUS and V_DO switches are now lvt 0.5/10
+um (section 11).
 
 1.6 Deep-n-well diode card stalls the transient
 -----------------------------------------------
@@ -1284,3 +1285,55 @@ moved by at most 0.011 V or 0.02%: stress_lv 1.855, 1.765 and 1.956 V, stress_pa
 1.857, 1.856 and 1.956 V, charge_balance_hi 0.155, 0.133 and 0.241%,
 model_agreement 0.61, 0.46 and 0.56%.
 
+11. Settling at code 1
+======================
+
+11.1 INP charged through the load
+---------------------------------
+
+The settle rows of the locked limits use code 63 (pulse_lo) and code 31
+(pulse_hi) alone. benches/settle_code1.sp runs the sequence of pulse_lo to the
+end of PH_A at code 1 of the low range (1 uA into 40 kohm and 2.5 nF, 1 pF on
+each electrode, trim code 16, ARM 2 us), and the row settle_code1 asks for 2 us
+from the bus edge. On commit ed9b69a (``signoff sim`` of settle_code1,
+extracted adapter) it read 2.110 us at tt, 1.966 us at ss_cold and 2.001 us at
+ff_hot.
+
+In a copy of the tt run that also saved INP and IBUS, IBUS sat at 1.026 V from
+1 us on while INP was at 0.925, 0.958 and 0.992 V at 1.5, 2 and 3 us, and the
+load current, averaged over a clock, was 4.9, 2.3 and 1.0% above its final
+value. The comparator's IBUS switch, a 0.5/20 nfet with VDD on its gate, is
+near threshold at 1 V: with 0.54 pF its small-signal RC is 148 ns at V_DO
+(0.46 V) but 2.35 us at 1.03 V (tt), 30.7 us at 1.03 V (ss_cold) and 17.9 us at
+1.25 V (ff_hot), where IBUS sits at that corner (ngspice operating points of the
+switch alone). INP, at 0 V through ARM, therefore charged for microseconds, and
+that charge is drawn through the load, not through the DAC. At code 63 it is
+0.05% of the current.
+
+11.2 Attempts and fix
+---------------------
+
+Each attempt below ran the settle_code1 deck with the comparator's lines of the
+netlist changed, in a copy of the ``signoff sim`` run folder (same header,
+options and extracted adapter, one ngspice thread).
+
+1. A 0.5/20 pfet beside each nfet switch, making transmission gates: 2.147 us
+   at tt. The pfet is also near threshold at 1 V with its well at VDD.
+2. Input capacitors of 0.1 pF: 1.145 us at tt. Not taken, because it cuts the
+   isolation RC at V_DO, which spreads the kickback, to a fifth; no other row
+   was run with it.
+3. lvt 0.5/20 switches for IBUS and V_DO: 1.629, 1.538 and 1.850 us at tt,
+   ss_cold and ff_hot.
+4. lvt 0.5/14: 1.352 us at tt and 1.511 us at ff_hot.
+5. lvt 0.5/10, the fix: 1.216, 1.208 and 1.324 us (``signoff sim`` of
+   settle_code1 at each corner).
+
+The IBUS and V_DO switches are now lvt 0.5/10 um; the TEST and VTRIM switches
+are unchanged. With 0.54 pF the RC is 60 ns at V_DO and 0.31 us at 1.03 V (tt),
+0.16 us at 0.8 V (ss_cold) and 0.92 us at 1.25 V (ff_hot). At tt (``signoff
+sim``) settle_lo reads 0.882 us, charge_balance_lo 0.173%, settle_hi 16.465 us
+against 16.537 us for the previous comparator run beside it, charge_balance_hi
+0.147% against 0.155%, and compliance 0.0029 and 0.0082%. In pulse_hi's
+balancing phase before the handover (10 to 15 us into it), where IBUS falls
+toward V_DO, the load current departs from its mean over one clock by at most
+0.054%, against 0.065% with the previous comparator.

@@ -595,3 +595,24 @@ A trim testbench on the whole channel brought the finding below.
      - yb_channel holds yb_logic; TL and TH set the bias, and the logic gates
        the comparator clock.
      - trim_channel at each corner, both ranges
+
+8. Findings of the settling at code 1
+=====================================
+
+A settling testbench at code 1 of the low range brought the finding below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 26 10 35 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix as built, or the reason for none
+     - Covered by
+   * - R46
+     - Code 1, low range: INP charged through the load for microseconds;
+       2.11 us at tt.
+     - settling missed
+     - IBUS and V_DO input switches lvt 0.5/10 um, above threshold at 1.25 V.
+     - settle_code1 at each corner

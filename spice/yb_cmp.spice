@@ -4,13 +4,18 @@
 .subckt yb_cmp VDD VSS CLK CEN CSEL CSEL_N IBUS VDO TEST VTRIM DROP BEN_N
 
 * Input mux and isolation
-* The long switches and 0.54 pF form a 0.1 us RC, so kickback charge returns to
-* IBUS spread out rather than as a spike in the load current. The capacitors
-* are MIM, because a MOS capacitor loses its capacitance near 0 V, where IBUS
-* sits at a phase start, and the kickback then took INP 80 mV below ground.
-xmip   IBUS CSEL_N INP VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* The long switches and 0.54 pF form an RC of 60 ns at V_DO (tt), so kickback
+* charge returns to IBUS spread out rather than as a spike in the load current.
+* The IBUS switch is lvt so that it stays above threshold where IBUS sits in a
+* phase, 0.82 V (ss_cold) to 1.25 V (ff_hot): INP then reaches IBUS within the
+* settling time, and the charge it takes, drawn through the load, ends early
+* (RC 0.3 us at 1.03 V, tt). The V_DO switch is its copy, so the two inputs see
+* the same switch. The capacitors are MIM, because a MOS capacitor loses its
+* capacitance near 0 V, where IBUS sits at a phase start, and the kickback then
+* took INP 80 mV below ground.
+xmip   IBUS CSEL_N INP VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=10 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xmtp   TEST CSEL   INP VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xmin   VDO  CSEL_N INN VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmin   VDO  CSEL_N INN VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=10 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xmtn   VTRIM CSEL  INN VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xcip   INP VSS             sky130_fd_pr__cap_mim_m3_1 w=16.4 l=16.4
 xcin   INN VSS             sky130_fd_pr__cap_mim_m3_1 w=16.4 l=16.4

@@ -31,8 +31,8 @@ The datasheet (doc/datasheet.rst) describes the channel, its pins, states and ti
 every row with its figure at each corner, the model's records, the curves and the known
 limitations. Its table of rows is repeated below. The figures were printed by `.ci/run` in a clean
 clone of commit 3a56af1 with an empty HOME (`signoff run` of both configurations). The whole-channel
-testbenches (pulse_hi, pulse_lo, compliance, stress, stress_start, stress_passive, trim_channel and
-the model's transistor pulse) simulate the extracted adapter (yb_hva, drawn by layout/hva.py, capacitance only)
+testbenches (pulse_hi, pulse_lo, settle_code1, compliance, stress, stress_start, stress_passive,
+trim_channel and the model's transistor pulse) simulate the extracted adapter (yb_hva, drawn by layout/hva.py, capacitance only)
 and every other block as its schematic, with the logic co-simulated from its RTL behind kit cells. The block
 testbenches (trim, dnl, booster) simulate schematics; the trim testbench and trim_channel both run
 the search in the co-simulated logic, the first on the bias, DAC, booster and comparator alone and
@@ -43,7 +43,8 @@ stress_passive rows are the project's own: stress scans that start from charged 
 absent, and that run a 504 uA phase of 20 us into 2.5 nF, a GAP of 10 us and the passive balancing
 phase. The trim_channel rows are also the project's own: the logic's search of each range on the
 whole channel, TEST fed through the bench resistor from 1.5 V, read 40 clocks after the last
-decision. The corners are those of the locked limits (tt: 1.8 V, 27 C, VSTIM 6 V; ss_cold: 1.71 V, 0 C, VSTIM 5 V; ff_hot:
+decision. The settle_code1 row is the project's own as well: PH_A at code 1 of the low range (1 uA)
+into the pulse load, settled to 2% within 2 us of the bus edge. The corners are those of the locked limits (tt: 1.8 V, 27 C, VSTIM 6 V; ss_cold: 1.71 V, 0 C, VSTIM 5 V; ff_hot:
 1.89 V, 70 C, VSTIM 7 V; stress at VSTIM 7 V at every corner). A row marked open is listed in
 `signoff/pending`.
 
