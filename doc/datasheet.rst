@@ -75,7 +75,9 @@ The pins of the channel are listed in the following table. Logic pins are
      - analog
      - inout
      - -0.1 V to VSTIM + 0.5 V
-     - electrodes
+     - electrodes; each must carry at least 1 pF to VSS (its pad), since with
+       less the bleed switch of the anode's adapter exceeds 1.98 V at the start
+       of PH_A at ff_hot
    * - IREF
      - analog
      - input
@@ -168,12 +170,16 @@ compliance rows at VSTIM 6 V (5.7 V for the stretch row).
      - 7.0 V
      - resistors and capacitors low
 
-The testbenches drive CLK and every logic input through 100 ohm with 2 ns
-edges synchronous with CLK, place 1 pF on each electrode and feed IREF from an
-ideal 5 uA source. The main pulse (pulse_hi) runs 248 uA (RANGE 1, CODE 31)
-into 2.5 nF with a passive balancing phase. The low-range pulse (pulse_lo)
-runs 63 uA into 40 kohm in series with 2.5 nF with an active balancing phase.
-Both use trim code 16.
+Each electrode must carry at least 1 pF to VSS, as its pad does. With less, the
+bleed switch of the anode's adapter exceeds 1.98 V at the start of PH_A at
+ff_hot: the falling anode gate drags the floating electrode below ground
+through the Miller capacitor. The testbenches drive CLK and every logic input
+through 100 ohm with 2 ns edges synchronous with CLK, place 1 pF on each
+electrode and feed IREF from an ideal 5 uA source. The main pulse (pulse_hi)
+runs 248 uA (RANGE 1, CODE 31) into 2.5 nF with a passive balancing phase. The
+low-range pulse (pulse_lo) runs 63 uA into 40 kohm in series with 2.5 nF with
+an active balancing phase, and settle_code1 runs PH_A alone at 1 uA (RANGE 0,
+CODE 1) into the same load. All three use trim code 16.
 
 4. Operation
 ============
@@ -302,11 +308,13 @@ comparator compares TEST with VTRIM (0.6 V). In TRIM_LO or TRIM_HI the logic
 runs a successive approximation over the 5-bit trim code, MSB first, with one
 decision every 64 clocks, and raises TRIM_DONE after 320 clocks. The comparator
 is clocked only in the last six clocks of each trial, so TEST settles without
-its kickback. With RANGE set
-to the range searched, TRIM_Q then shows the code found, which the SoC stores
-and applies on TRIM_LO or TRIM_HI. Outside the trim states the DAC always takes
-its trim from those pins, so a power cycle loses no trim. One trim step is
-0.95 to 0.97% of full scale (model block run at tt), and code 16 is nominal.
+its kickback. With RANGE set to the range searched, TRIM_Q then shows the code
+found, which the SoC stores and applies on TRIM_LO or TRIM_HI. Outside the trim
+states the DAC always takes its trim from those pins, so a power cycle loses no
+trim. One trim step is 0.95 to 0.97% of full scale (model block run at tt), and
+code 16 is nominal. The trim rows of section 5 (trim_lo, trim_hi and
+trim_channel) are each taken with the search run at that same corner. A code
+found at one temperature and supply leaves a larger error at the others.
 
 4.5 Clock and inputs
 --------------------

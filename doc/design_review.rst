@@ -616,3 +616,25 @@ A settling testbench at code 1 of the low range brought the finding below.
      - settling missed
      - IBUS and V_DO input switches lvt 0.5/10 um, above threshold at 1.25 V.
      - settle_code1 at each corner
+
+9. Findings of the datasheet's conditions
+=========================================
+
+A reading of the datasheet against the testbenches brought the finding below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 26 10 35 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix as built, or the reason for none
+     - Covered by
+   * - R47
+     - The 1 pF each electrode needs and the trim rows' per-corner search
+       were only testbench conditions.
+     - datasheet incomplete
+     - Pin table and section 3 state the 1 pF; section 4.4 the trim
+       condition.
+     - stress rows with 1 pF
