@@ -432,7 +432,7 @@ VSS.
 - settle_hi is not met. In the passive handover the cathode's node
   capacitance (about 2.3 pF) moves with the electrode, and its charge passes
   through the load, so I_load stands about 2% high while the anode electrode
-  rises (16.54, 16.51 and 16.52 us at tt, ss_cold and ff_hot). The charge stays
+  rises (16.46, 16.32 and 16.44 us at tt, ss_cold and ff_hot). The charge stays
   within the charge-balance row.
 - At ff_hot, where VDD is 1.89 V, the edges of the logic outputs, of the
   comparator's clock and of the DAC switch's hold-off bring some 1.8 V devices

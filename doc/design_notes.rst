@@ -1337,3 +1337,22 @@ against 16.537 us for the previous comparator run beside it, charge_balance_hi
 balancing phase before the handover (10 to 15 us into it), where IBUS falls
 toward V_DO, the load current departs from its mean over one clock by at most
 0.054%, against 0.065% with the previous comparator.
+
+11.3 Sign-off
+-------------
+
+``.ci/run`` in a clean clone of commit fe485a7 with an empty HOME, its own
+virtual environment and a copy of the locked limits beside it exited 0 in 15.1
+minutes on 8 cores, with 98 minutes of busy CPU; each testbench ran about three
+times faster than in the run of commit 3a56af1 a day earlier on the same
+machine (pulse_hi at tt in 3.9 against 11.6 minutes). signoff/hva.toml: SIGNOFF
+PASS. signoff/yelbridge.toml: SIGNOFF OPEN, the only failing row being
+settle_hi (16.46, 16.32 and 16.44 us against 16.54, 16.51 and 16.52 us in that
+run), which is listed. settle_code1 reads 1.216, 1.208 and 1.324 us at tt,
+ss_cold and ff_hot, settle_lo 0.88, 0.91 and 0.83 us, charge_balance_lo 0.173,
+0.561 and 0.029%, charge_balance_hi 0.147, 0.123 and 0.231%, stress_lv 1.855,
+1.764 and 1.955 V, stress_passive_lv 1.873, 1.856 and 1.952 V, stress_start_lv
+1.847, 1.750 and 1.927 V, compliance under 0.005%, model_agreement 0.60, 0.47
+and 0.55%; trim_channel found the same codes as in that run, and the three
+planted faults of the channel and the adapter's are caught. The README's table
+and run times and the datasheet's table and curves come from this run.
