@@ -1354,5 +1354,5 @@ ss_cold and ff_hot, settle_lo 0.88, 0.91 and 0.83 us, charge_balance_lo 0.173,
 1.764 and 1.955 V, stress_passive_lv 1.873, 1.856 and 1.952 V, stress_start_lv
 1.847, 1.750 and 1.927 V, compliance under 0.005%, model_agreement 0.60, 0.47
 and 0.55%; trim_channel found the same codes as in that run, and the three
-planted faults of the channel and the adapter's are caught. The README's table
+planted faults of the channel and the one of the adapter are caught. The README's table
 and run times and the datasheet's table and curves come from this run.

@@ -7,9 +7,9 @@
 * The long switches and 0.54 pF form an RC of 60 ns at V_DO (tt), so kickback
 * charge returns to IBUS spread out rather than as a spike in the load current.
 * The IBUS switch is lvt so that it stays above threshold where IBUS sits in a
-* phase, 0.82 V (ss_cold) to 1.25 V (ff_hot): INP then reaches IBUS within the
-* settling time, and the charge it takes, drawn through the load, ends early
-* (RC 0.3 us at 1.03 V, tt). The V_DO switch is its copy, so the two inputs see
+* phase at code 1, its highest, 0.82 V (ss_cold) to 1.25 V (ff_hot): INP then
+* reaches IBUS within the settling time, and the charge it takes, drawn through
+* the load, ends early (RC 0.3 us at 1.03 V, tt). The V_DO switch is its copy, so the two inputs see
 * the same switch. The capacitors are MIM, because a MOS capacitor loses its
 * capacitance near 0 V, where IBUS sits at a phase start, and the kickback then
 * took INP 80 mV below ground.
