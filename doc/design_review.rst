@@ -112,10 +112,10 @@ first-cut channel, and the testbench or test that covers it. A row marked
      - KLU, pulse windows of 59.5 us and a stress window of 67.5 us, a fault
        aimed at the dnl row only. Measured: about 2.9 s of CPU per CLK cycle
        and 73 minutes for the whole sign-off on 8 cores in the first round.
-       With the logic co-simulated (R18) the channel's sign-off takes 50
-       minutes on 8 cores and 318 minutes of CPU, recorded in the README,
-       which still misses the 30-minute aim and a 2-core machine (open as
-       ci-time).
+       The whole .ci/run of commit fe485a7 took 15.1 minutes on 8 cores
+       with 98 minutes of CPU, recorded in the README; the same testbenches
+       ran about three times slower on other days, and 2 cores were not
+       run.
      - CI wall time
    * - R13
      - A rising electrode pumps a blocking stack's floating bottom node to
