@@ -111,13 +111,14 @@ TRIM_DONE is high at the end of every search. At code 1 of the low range PH_A se
 1.21 and 1.32 us (settle_code1).
 
 The whole `.ci/run` took 15.1 minutes on 8 cores, inside the 30-minute aim, of which the channel's
-sign-off took 13.6 minutes (12.6 for its rows and 0.9 for its faults) and the adapter's 13
-seconds. The machine's busy time over the run was 98 minutes of CPU. On the same machine the
-clean-clone run of commit 3a56af1 a day earlier took 39.3 minutes with 268 minutes of CPU, its
-testbenches each about three times slower (pulse_hi at tt in 11.6 against 3.9 minutes); the three
-settle_code1 runs added here take under 2 minutes each. With 2 cores the same CPU time would need
-about 50 minutes (an estimate from the CPU time; not run). The wall time of each run, read from the file times of its folder, is listed in the
-following table.
+sign-off took 13.6 minutes (12.6 for its rows and 0.9 for its faults) and the adapter's 13 seconds.
+The machine's busy time over the run was 98 minutes of CPU. On the same machine the clean-clone run
+of commit 3a56af1 a day earlier took 39.3 minutes with 268 minutes of CPU, its testbenches each
+about three times slower (pulse_hi at tt in 11.6 against 3.9 minutes); the three settle_code1 runs
+added here take under 2 minutes each. With 2 cores the same CPU time would need about 50 minutes (an
+estimate from the CPU time; not run). A later clean-clone run of commit d3478c9, which changes
+documents only, printed the same figures in 20.6 minutes with 136 minutes of CPU. The wall time of
+each run, read from the file times of its folder, is listed in the following table.
 
 | Testbench | tt | ss_cold | ff_hot |
 |---|---|---|---|
